@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+CONFIG := signoff/tolrow.toml
+JOBS ?= 8
+VDD ?= 1.6
+
+CELLS := tolrow_bitcell tolrow_foot tolrow_wpulse tolrow_wdrv tolrow_rsense tolrow_rowdec
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
+
+.PHONY: all build netlist generated typ mc test signoff clean
+all: build
+
+build: netlist cosim
+
+include mk/cosim.mk
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@$(call need,xschem,the leaf cells are netlisted from their schematics)
+	@test -f $(XSCHEMRC) || { echo "error: no xschemrc under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "error: no subcircuit in $@" >&2; rm -f $@; exit 1; }
+
+# regenerates the committed netlists and bench vectors from their scripts
+generated:
+	$(PYTHON) spice/generate.py
+	$(PYTHON) benches/macro_vectors.py
+
+typ: build
+	@$(call need,signoff,it runs the benches)
+	@$(call need,ngspice,it simulates the macro)
+	signoff sim $(CONFIG) macro -j $(JOBS) --corner tt
+
+mc: build
+	@$(call need,signoff,it runs the benches)
+	@$(call need,ngspice,it simulates the margins)
+	@$(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(not 1.5 <= v <= 1.95)' '$(VDD)' 2>/dev/null \
+	  || { echo "error: VDD=$(VDD) is not a supply between 1.5 and 1.95 V" >&2; exit 1; }
+	signoff sim $(CONFIG) hold wmargin -j $(JOBS) --samples 50 --at vdd=$(VDD)
+
+test: build
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || { echo "error: pytest not found for $(PYTHON)" >&2; exit 1; }
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@$(call need,signoff,it is the project's sign-off)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

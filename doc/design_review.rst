@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and again later by reading the plan alone. Each finding below is a case that fails in the plan as it stood, with the fix that the design carries and the bench that shows it. The benches and rows are those of ``signoff/tolrow.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Checkerboard to row 7, then its inverse to row 8. A wordline that falls at the edge which changes WDATA and WROW writes the new word into the old row, and the address step 0111 to 1000 glitches rows 4 and 11.
+     - serious
+     - The write wordline is a self-timed pulse from tolrow_wpulse and is below 10 % at least 1 ns before the rising edge.
+     - macro bench, row 7 then row 8 with reads of 7, 4 and 11, at ff_cold (row ``function``); write bench figure ``wwl_gap_ns``
+   * - 2
+     - One 0 among 1s in row k, then all zeros to row k+1. Fifteen falling bitlines returning to VLW lift the old row's VL1 and flip its 0 cell.
+     - serious
+     - A 0 bitline rests at VSS and is lifted to VLW only inside the assist window.
+     - write bench, pattern one 0 followed by all zeros, figures ``vlw_rest_mv`` and ``vl1_rest_mv`` (budget 50 mV)
+   * - 3
+     - The kit's fs corner is slow NMOS with fast PMOS, against its header comment, so a corner named for the worst write ran the wrong skew.
+     - serious
+     - Corners fs_cold and sf_hot, with the skew of each stated.
+     - write, wmargin and read at fs_cold
+   * - 4
+     - A 1 reaches node A through M13 alone, so A stops at V(WWL) - Vt(M13) with body effect, near VM(B) at 1.6 V on the slow-NMOS corners. No VLW level lifts that ceiling.
+     - serious
+     - The cell was sized to the write inequality first (M13 and M12 at 3.0/0.15, M11 0.42/2.0, P12 0.42/1.0). The static inequality closes at 55 mV (fs_cold) and 96 mV (ss_cold) at minus 4 sigma, but the dynamic write margin stays below the specification's 100 mV at fs_cold.
+     - wmargin rows at fs_cold and ss_cold; doc/notes/write-inequality.md
+   * - 5
+     - A foot switched from WWL leaves VL1 at VSS while M13 already conducts, so every 0 cell drains VLW and the rail sags while the single 1 is written.
+     - moderate
+     - The foot switches from the row select SEL, one stage ahead of the wordline driver, break before make.
+     - write bench, pattern one 1, figure ``vlw_min_one1_mv``
+   * - 6
+     - An assist window timed from WPH loses the decoder delay at the slow corners, where the 1 is slowest.
+     - moderate
+     - AST opens with the write enable and is sized at fs_cold and ss_cold to close after the slowest 1 has flipped.
+     - write and wmargin benches at fs_cold and ss_cold
+   * - 7
+     - STBY and a read registered at the same edge. The read runs with the feet open and joined, and the read bitlines dump charge into them.
+     - serious
+     - The command at the STBY edge is served and READY falls. SBY rises one edge later.
+     - macro bench, STBY raised with a read and a write on its edge
+   * - 8
+     - A standby kick charges the feet above their balance, and at -40 C the excess drains for milliseconds while the hold bench measures the low point.
+     - serious
+     - No kick. The feet rise from VSS on the row leakage and approach the balance from below.
+     - hold rows at the DC operating point of the feet; leak bench
+   * - 9
+     - At ff and 85 C the feet settle low, PMOS leakage dominates and M13 leaks into a grounded WBL, so the standby ratio stays near 0.7.
+     - serious
+     - Long pull-up PMOS, a narrow long diode, WBL parked at VDD and RBL at VSS, and the leak bench on three data patterns.
+     - leak bench, all-ones, all-zeros and checkerboard (row ``standby_leakage_ratio``)
+   * - 10
+     - With M15 on VL2, sixteen read stacks need a wide VL2 switch that leaks as much as the row in standby.
+     - serious
+     - M15 returns to VSS.
+     - leak and read benches
+   * - 11
+     - Read-data hold and write-data races were budgeted at ff and 85 C, while ff at -40 C and 1.95 V is faster.
+     - moderate
+     - The fast corner is ff_cold.
+     - macro bench at ff_cold
+   * - 12
+     - A write bench with one row gives each WBL about a tenth of its real load.
+     - moderate
+     - Each WBL in the write bench carries 15 more rows holding adverse data.
+     - write bench
+   * - 13
+     - Sequencer outputs charged from the uncounted logic supply make ``idd_ua`` read low.
+     - moderate
+     - Every sequencer output enters the macro through a buffer of its own on VDD.
+     - macro bench, row ``supply_current``
+   * - 14
+     - The CPU budget left out the 1.5 V hold row, and a write-margin search by bisection takes hours.
+     - moderate
+     - Each wmargin sample is one transient stepping the wordline level down; every corner of the macro is its own job.
+     - CI wall time in the README
+   * - 15
+     - A row decoder whose A[3] input is wired to A[2] stores 8 words instead of 16, yet the checkerboard gives aliased rows the same word, so every read passes.
+     - serious
+     - The macro bench also writes a word unique to each address to all 16 rows and reads all 16 back.
+     - macro bench, unique-word pattern
+   * - 16
+     - The feet never rise in a short macro run, so retention at raised feet and their discharge at wake-up never occur.
+     - serious
+     - A wake bench starts in standby from the DC solution with settled feet and a stored pattern, wakes up, reads every row and writes again.
+     - wake bench, row ``wake_function``
+   * - 17
+     - No row times the loop from the sequencer through the macro and back with real sequencer delays, so a late RPH can let RD capture the precharged value.
+     - serious
+     - The flow must constrain the sequencer outputs and SO with the macro's measured delays, and the macro bench must take the routed output delays into its bridges. The flow is not built yet.
+     - pending (``flow``)
+   * - 18
+     - READY low in the wake-up cycle and commands served from the next edge disagree on whether the command at the edge after wake-up is served.
+     - moderate
+     - READY rises at the edge where SBY falls, so the command at the next edge sees READY high and is served.
+     - macro and wake benches; seq bench pending
+   * - 19
+     - The hold bench took one stored state of a deliberately skewed cell, so the larger lobe could pass every goal while a stored 0 fails.
+     - serious
+     - Each hold sample ramps the noise against a stored 0 and a stored 1, each with its upsetting polarity, and reports the smaller margin.
+     - hold bench, figures ``margin_zero_mv`` and ``margin_one_mv``
