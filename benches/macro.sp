@@ -1,5 +1,7 @@
 * tolrow macro with its sequencer, both ports through standby and wake-up
 
+.include $ROOT/spice/tolrow_row.spice
+.include $ROOT/spice/tolrow_array.spice
 .include $ROOT/spice/tolrow_macro.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/tolrow_harness.inc
@@ -10,9 +12,13 @@ asource [ CLK RST_N STBY WE WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD
 + WD3 WD2 WD1 WD0 RE RA3 RA2 RA1 RA0 ] vectors
 .model vectors d_source(input_file="$ROOT/tests/cases/macro_vectors.txt")
 
+* standby and precharge controls
+xbuf_pre_b PRE_B_L 0 0 VDDL VDDL PRE_B sky130_fd_sc_hd__buf_2
+xbuf_sby SBY_L 0 0 VDDL VDDL SBY sky130_fd_sc_hd__buf_2
+
 .control
 save vdd#branch
-tran 20p $&t_stop
+tran 100p $&t_stop
 eprvcd CLK READY COLL RD15 RD14 RD13 RD12 RD11 RD10 RD9 RD8 RD7 RD6 RD5 RD4 RD3 RD2 RD1 RD0 > macro.vcd
 
 * supply current over the cycles with both ports busy

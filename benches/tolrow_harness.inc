@@ -46,8 +46,6 @@ xbuf_rrow2 RROW2_L 0 0 VDDL VDDL RROW2 sky130_fd_sc_hd__buf_2
 xbuf_rrow1 RROW1_L 0 0 VDDL VDDL RROW1 sky130_fd_sc_hd__buf_2
 xbuf_rrow0 RROW0_L 0 0 VDDL VDDL RROW0 sky130_fd_sc_hd__buf_2
 xbuf_rph RPH_L 0 0 VDDL VDDL RPH sky130_fd_sc_hd__buf_2
-xbuf_pre_b PRE_B_L 0 0 VDDL VDDL PRE_B sky130_fd_sc_hd__buf_2
-xbuf_sby SBY_L 0 0 VDDL VDDL SBY sky130_fd_sc_hd__buf_2
 
 * macro
 xmacro WROW3 WROW2 WROW1 WROW0 WDATA15 WDATA14 WDATA13 WDATA12 WDATA11 WDATA10 WDATA9 WDATA8 WDATA7

@@ -1,0 +1,83 @@
+# Tolrow
+
+Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write port and one read port served in the same 100 MHz cycle, for supplies of 1.6 V to 1.95 V and temperatures of -40 C to 85 C. It stores a word in a row of sixteen 7T cells. Each row has its own feet: the source of the A-side pull-down (VL1) rises onto the VLW rail for the start of a write, so that a 1 can be written through the single write access device, and in standby both feet are joined on a diode-connected NMOS, which cuts the array leakage. At all other times both feet are at ground.
+
+```
+                 WA[3:0] WE WD[15:0]   RA[3:0] RE   STBY
+                        |                  |          |
+                 +------+------------------+----------+------+
+     CLK ------->|              tolrow_seq (SystemVerilog)   |----> RD[15:0] COLL READY
+                 +--+-------+--------+--------+-------+------+
+                WROW,WPH  WDATA    RROW,RPH  PRE_B   SBY
+                    |       |        |        |       |
+  +-------------+   |   +---+--------+--------+---+   |
+  |tolrow_wpulse|<--+   | 16 x tolrow_wdrv        |<--+
+  | WEN, AST,   |------>| WBL[15:0]               |   |
+  | VLW rail    |       +-------------------------+   |
+  +------+------+                                     |
+         | WEN   SEL[15:0] +-------------------+      |
+  +------+------+--------->| 16 rows:          |<-----+
+  |tolrow_rowdec| WWL[15:0]| tolrow_foot +     |
+  | write port  |--------->| 16 tolrow_bitcell |
+  +-------------+          |                   |
+  |tolrow_rowdec| RWL[15:0]|                   |
+  | read port   |--------->+---------+---------+
+  +-------------+                    | RBL[15:0]
+                           +---------+---------+
+                           | 16 x tolrow_rsense|----> SO[15:0] to tolrow_seq
+                           +-------------------+
+```
+
+## Results
+
+RESULTS
+
+## Use
+
+The tools come with the machine image: ngspice 45 with the d_cosim code model for Icarus Verilog (ivlng), xschem, Icarus Verilog, the SKY130 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. Python 3 with pytest runs the tests. On a fresh machine,
+
+    make typ
+    make test
+
+build the leaf netlists and the sequencer, then run the main job and the tests. `make typ` runs the whole macro on transistors with the sequencer at 1.8 V and 27 C: both ports carry the checkerboard and its inverse, a word of its own in every row, a collision and a standby interval before the last reads. It prints `bit_errors` and `idd_ua`. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make mc VDD=1.6` | hold and write margins, 50 mismatch samples with fixed seeds at each corner |
+| `make signoff` | `signoff run` on signoff/tolrow.toml |
+| `make generated` | types out the array and macro netlists and the macro bench vectors again |
+
+A missing tool, or a VDD outside 1.5 V to 1.95 V, stops a target with an error.
+
+## Sign-off
+
+`signoff` judges the project: it runs every bench of signoff/tolrow.toml at the corners of the locked limits file signoff/tolrow.limits.toml and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds each row that is not met, with its figure and reason, and each part that is not built yet. CI (`.ci/run`) builds from source, runs the tests and then `signoff run` on every configuration in signoff/.
+
+## Operation
+
+Commands are registered at the rising edge of CLK. In the high half of the cycle (phase A) the read bitlines are precharged, and the write drivers put the new word on the write bitlines. In the low half (phase B) the read wordline is raised until the next rising edge, and tolrow_wpulse fires a self-timed write wordline pulse that ends at least 1 ns before the edge. During the first part of the write (the assist window AST) the selected row's VL1 and the write bitlines of the 0s sit on the VLW rail. After the window VLW returns to VSS and takes VL1 and the 0 bitlines with it.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock, 100 MHz |
+| RST_N | in | asynchronous reset, low active; the macro resets into standby |
+| WE, WA[3:0], WD[15:0] | in | write command, row and word |
+| RE, RA[3:0] | in | read command and row |
+| STBY | in | standby request |
+| RD[15:0] | out | read data, registered at the edge that ends the read |
+| COLL | out | the read of the previous cycle addressed the row being written and was not served |
+| READY | out | commands are served |
+
+A read of the row written in the same cycle is not served: its wordline stays low, RD keeps its last value and COLL is high with that result. When STBY is first seen high, the command registered at that edge is still served and READY falls, and SBY (the macro's standby control) rises one edge later. When STBY is seen low, SBY falls and READY rises at that same edge, so the command registered at the next edge is served. Commands registered while READY is low are ignored.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: bitcell, foot controller, write pulse, write driver, read sense, row decoder |
+| spice/ | tolrow_row (hand-written); tolrow_array and tolrow_macro, typed out by spice/generate.py |
+| rtl/ | the sequencer |
+| benches/ | ngspice decks, the macro vectors (benches/macro_vectors.py) and the bit-error counter |
+| tests/ | tests of the project's own scripts; tests/cases holds the generated bench vectors |
+| doc/ | the design review table and design notes |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
