@@ -35,6 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 generated:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/macro_vectors.py
+	$(PYTHON) benches/leak_deck.py
 
 typ: build
 	@$(call need,signoff,it runs the benches)

@@ -16,8 +16,14 @@ asource [ CLK RST_N STBY WE WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD
 xbuf_pre_b PRE_B_L 0 0 VDDL VDDL PRE_B sky130_fd_sc_hd__buf_2
 xbuf_sby SBY_L 0 0 VDDL VDDL SBY sky130_fd_sc_hd__buf_2
 
+* the sparse solver takes half as long again on this matrix
+.option klu
+
 .control
 save vdd#branch
+* XSPICE cuts trtol to 1 when any code model is present. The analog default of 7 halves the
+* time steps, and moves idd_ua by about 1 %.
+set xtrtol=7
 tran 100p $&t_stop
 eprvcd CLK READY COLL RD15 RD14 RD13 RD12 RD11 RD10 RD9 RD8 RD7 RD6 RD5 RD4 RD3 RD2 RD1 RD0 > macro.vcd
 

@@ -22,8 +22,14 @@ rpon PON_S PON 1k
 xor_pre_b PRE_B_L PON 0 0 VDDL VDDL PRE_B sky130_fd_sc_hd__or2_2
 xor_sby SBY_L PON 0 0 VDDL VDDL SBY sky130_fd_sc_hd__or2_2
 
+* the sparse solver takes half as long again on this matrix
+.option klu
+
 .control
 save xmacro.xarray.xrow0.vl1 xmacro.xarray.xrow15.vl2 xmacro.sby_i
+* XSPICE cuts trtol to 1 when any code model is present. The analog default of 7 halves the
+* time steps, and moves idd_ua by about 1 %.
+set xtrtol=7
 tran 100p $&t_stop
 eprvcd CLK READY COLL RD15 RD14 RD13 RD12 RD11 RD10 RD9 RD8 RD7 RD6 RD5 RD4 RD3 RD2 RD1 RD0 > wake.vcd
 

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Types out benches/leak.sp, the standby leakage bench of the 16 by 16 array."""
+
+from pathlib import Path
+
+DECK = Path(__file__).resolve().parent / "leak.sp"
+BITS = range(16)
+ROWS = range(16)
+
+# one array for each pattern: name, node A where row + column is even, where it is odd
+PATTERNS = [("ones", 1, 1), ("zeros", 0, 0), ("checker", 1, 0)]
+
+# cells whose data is checked at the end: both diagonals
+CHECKED = sorted({(row, row) for row in ROWS} | {(row, 15 - row) for row in ROWS})
+
+# grounded until SWITCH, then standby until STOP (seconds)
+SWITCH = 20e-6
+STOP = 100e-3
+
+
+def bus(prefix, indices, tag):
+    return " ".join(f"{prefix}{i}_{tag}" for i in indices)
+
+
+def stored(pattern, row, bit):
+    _, even, odd = pattern
+    return even if (row + bit) % 2 == 0 else odd
+
+
+def copy(pattern):
+    name = pattern[0]
+    tag = name[0].upper()
+    lines = [f"* {name}", f"vdda_{name} VDDA_{tag} 0 {{vdd}}"]
+
+    lines += ["", "* array controls through 1 kOhm, SBY rising into standby"]
+    lines += [f"vsby_{name} SBYS_{tag} 0 pwl(0 0 {SWITCH:g} 0 {SWITCH + 100e-12:g} {{vdd}})",
+              f"rsby_{name} SBYS_{tag} SBY_{tag} 1k"]
+    for net in ("SEL", "WWL", "RWL"):
+        lines += [f"r{net.lower()}{row}_{name} {net}{row}_{tag} 0 1k" for row in ROWS]
+
+    lines += ["", "* column parking and the VLW rail, in standby throughout"]
+    lines += [f"rcol_{name} HIGH SBYC_{tag} 1k", f"rpre_{name} HIGH PRE_{tag} 1k",
+              f"rwph_{name} WPH_{tag} 0 1k", f"rdata_{name} DATA_{tag} 0 1k",
+              f"csbyc_{name} SBYC_{tag} 0 12f", f"cpre_{name} PRE_{tag} 0 6f"]
+    lines += [f"xwpulse_{name} WPH_{tag} SBYC_{tag} WEN_{tag} AST_{tag} VLW_{tag} VDDC 0 tolrow_wpulse",
+              f"cwen_{name} WEN_{tag} 0 10f", f"cast_{name} AST_{tag} 0 6f", f"cvlw_{name} VLW_{tag} 0 6f"]
+    lines += [f"xwdrv{bit}_{name} DATA_{tag} AST_{tag} SBYC_{tag} VLW_{tag} WBLD{bit}_{tag} VDDC 0 tolrow_wdrv"
+              for bit in BITS]
+    lines += [f"xsense{bit}_{name} PRE_{tag} SBYC_{tag} RBL{bit}_{tag} SO{bit}_{tag} VDDC 0 tolrow_rsense"
+              for bit in BITS]
+    lines += [f"cso{bit}_{name} SO{bit}_{tag} 0 2f" for bit in BITS]
+
+    lines += ["", "* write bitline currents into the array"]
+    lines += [f"vwbl{bit}_{name} WBLD{bit}_{tag} WBL{bit}_{tag} 0" for bit in BITS]
+
+    lines += ["", f"x{name} {bus('WBL', BITS, tag)}", f"+ {bus('RBL', BITS, tag)}",
+              f"+ {bus('WWL', ROWS, tag)}", f"+ {bus('RWL', ROWS, tag)}", f"+ {bus('SEL', ROWS, tag)}",
+              f"+ SBY_{tag} VLW_{tag} VDDA_{tag} 0 tolrow_array"]
+
+    lines += ["", "* data, feet at VSS"]
+    cells = []
+    for row in ROWS:
+        for bit in BITS:
+            one = stored(pattern, row, bit)
+            node = f"x{name}.xrow{row}.xbit{bit}"
+            cells += [f"v({node}.a)={{{'vdd' if one else 0}}}", f"v({node}.b)={{{0 if one else 'vdd'}}}"]
+        cells += [f"v(x{name}.xrow{row}.vl1)=0", f"v(x{name}.xrow{row}.vl2)=0"]
+    lines += [".ic " + " ".join(cells[start:start + 4]) for start in range(0, len(cells), 4)]
+    return lines
+
+
+def saved(pattern):
+    name = pattern[0]
+    vectors = [f"i(vdda_{name})"] + [f"i(vwbl{bit}_{name})" for bit in BITS]
+    vectors += [f"v(x{name}.xrow{row}.xbit{bit}.a)" for row, bit in CHECKED]
+    vectors += [f"v(x{name}.xrow0.vl1)"]
+    return [f"save {' '.join(vectors[start:start + 6])}" for start in range(0, len(vectors), 6)]
+
+
+def measures(pattern):
+    name = pattern[0]
+    terms = [f"-i(vdda_{name})"] + [f"i(vwbl{bit}_{name})" for bit in BITS]
+    lines = ["", f"* {name}", f"let current = {' + '.join(terms[:5])}"]
+    lines += [f"let current = current + {' + '.join(terms[start:start + 6])}" for start in range(5, len(terms), 6)]
+
+    wrong = []
+    for row, bit in CHECKED:
+        node = f"v(x{name}.xrow{row}.xbit{bit}.a)"
+        wrong.append(f"({node} lt low)" if stored(pattern, row, bit) else f"({node} gt high)")
+    lines += ["let wrong = 0"]
+    lines += [f"let wrong = wrong + {' + '.join(wrong[start:start + 4])}" for start in range(0, len(wrong), 4)]
+
+    lines += [f"let {figure} = -1" for figure in ("grounded", "grounded_early", "standby", "standby_early",
+                                                  "feet", "lost")]
+    lines += ["meas tran grounded find current at=$&grounded_at",
+              "meas tran grounded_early find current at=$&grounded_early_at",
+              "meas tran standby find current at=$&standby_at",
+              "meas tran standby_early find current at=$&standby_early_at",
+              f"meas tran feet find v(x{name}.xrow0.vl1) at=$&standby_at",
+              "meas tran lost find wrong at=$&standby_at"]
+    lines += [
+        "let flat = abs(standby - standby_early) lt 0.02 * standby & abs(grounded - grounded_early) lt 0.02 * grounded",
+        "let const.failed = const.failed + (lost ne 0) + (feet lt 0) + (grounded le 0) + (standby le 0) + (flat eq 0)",
+        f"let const.standby_{name}_na = 1e9 * standby",
+        f"let const.grounded_{name}_na = 1e9 * grounded",
+        f"let const.ratio_{name} = standby / grounded",
+        f"let const.feet_{name}_mv = 1000 * feet",
+        f"let const.ratio = max(const.ratio, const.ratio_{name})",
+        f"if const.standby_{name}_na gt const.standby_na",
+        f"  let const.standby_na = const.standby_{name}_na",
+        f"  let const.grounded_na = const.grounded_{name}_na",
+        "end",
+    ]
+    return lines
+
+
+def control():
+    # results live in the constants plot, where they must exist before the first analysis
+    results = ["failed", "ratio", "standby_na", "grounded_na"]
+    for name, _, _ in PATTERNS:
+        results += [f"standby_{name}_na", f"grounded_{name}_na", f"ratio_{name}", f"feet_{name}_mv"]
+    lines = [".control"]
+    lines += [f"let {result} = {-1 if result == 'ratio' else 0}" for result in results]
+    lines += ["let high = 0.75 * supply", "let low = 0.25 * supply",
+              f"let grounded_at = {SWITCH - 1e-9:g}", f"let grounded_early_at = {SWITCH / 2:g}",
+              f"let standby_at = {STOP:g}", f"let standby_early_at = {(SWITCH + STOP) / 2:g}", ""]
+    for pattern in PATTERNS:
+        lines += saved(pattern)
+    lines += ["", f"tran 1n {STOP:g} 0 {STOP / 200:g} uic"]
+    for pattern in PATTERNS:
+        lines += measures(pattern)
+    lines += ["", "if const.failed eq 0"]
+    for name, _, _ in PATTERNS:
+        for figure in (f"standby_{name}_na", f"grounded_{name}_na", f"ratio_{name}", f"feet_{name}_mv"):
+            lines.append(f'  echo "{figure} = $&const.{figure}"')
+    lines += ['  echo "standby_na = $&const.standby_na"', '  echo "grounded_na = $&const.grounded_na"',
+              '  echo "ratio = $&const.ratio"', "else",
+              '  echo "error: data lost, a current not positive or not settled"', "end", ".endc"]
+    return lines
+
+
+def deck():
+    lines = [
+        "* tolrow standby leakage of the 16 by 16 array against grounded feet",
+        "* generated by benches/leak_deck.py",
+        ".include $ROOT/spice/tolrow_row.spice",
+        ".include $ROOT/spice/tolrow_array.spice",
+        "",
+        "* Counted: the current that each array (cells and foot controllers) draws at VDD",
+        "* potential, its VDD pin plus the 16 write bitlines parked at VDD. The write drivers,",
+        "* sense and pulse generator are on VDDC, which is not counted.",
+        "* Each array starts with grounded feet, then SBY rises and the feet charge from VSS on",
+        "* the row leakage. Both currents are read at the end of their interval, and each must",
+        "* have moved less than 2 % over the second half of it.",
+        "vddc VDDC 0 {vdd}",
+        "vhigh HIGH 0 {vdd}",
+        "",
+    ]
+    for pattern in PATTERNS:
+        lines += copy(pattern) + [""]
+    lines += ["* leakage currents are far below the default gmin, and the trapezoidal rule rings on them",
+              ".option gmin=1e-15 method=gear",
+              ".csparam supply={vdd}", ""]
+    lines += control()
+    lines += [".end"]
+    return lines
+
+
+if __name__ == "__main__":
+    DECK.write_text("\n".join(deck()) + "\n")

@@ -1,0 +1,25 @@
+# Standby leakage with every cell holding a 1
+
+The standby leakage ratio misses its limit of 0.5 at ff_cold, 85 C, 1.95 V, with 0.656 for an array holding all ones. All zeros (0.142) and the checkerboard (0.171) meet it, and the worst standby leakage, 13.1 nA for all zeros, is below the 30 nA stretch row.
+
+| Pattern | Standby (nA) | Grounded feet (nA) | Ratio |
+|---|---|---|---|
+| all ones | 2.08 | 3.18 | 0.656 |
+| all zeros | 13.07 | 92.23 | 0.142 |
+| checkerboard | 8.15 | 47.70 | 0.171 |
+
+Run: `signoff sim signoff/tolrow.toml leak --corner ff_cold` (85 C and 1.95 V from the row, schematic).
+
+## Cause
+
+With A high, the off pull-down M11 has its gate on B, and B sits on the feet with M11's source, so standby leaves its gate-source voltage at zero and cuts its current only through body effect (60 pA to 36 pA a row). The junctions of the wide write device M13 leak about 44 pA a row in either mode, and the off PMOS P12 drops only from 28 pA to 18 pA. The feet also rise less than for other patterns, to 71 mV, because little current flows into them and the cells' own junctions on the feet drain about 40 pA a row. The grounded all-ones array leaks so little that these fixed terms set the ratio.
+
+## Attempts
+
+| Change | Ratio, all ones |
+|---|---|
+| foot controller as first drawn, after the PMOS lengths of foot-standby-leakage.md | 0.656 |
+| weaker diode (MD 0.42/8) | 0.65 to 0.67 |
+| longer foot switches, N1 at 0.25 um | 0.65 to 0.67 |
+
+None of the foot-only changes reaches 0.5. The bitcell is held at the sizes that the write inequality needs (write-inequality.md), so its junction areas and M11 are not changed here. The row is listed in signoff/pending with its figure.
