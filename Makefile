@@ -36,6 +36,7 @@ generated:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/macro_vectors.py
 	$(PYTHON) benches/leak_deck.py
+	$(PYTHON) benches/write_deck.py
 
 typ: build
 	@$(call need,signoff,it runs the benches)

@@ -95,12 +95,12 @@ C {lab_pin.sym} 480 600 0 0 {name=l54 lab=GW}
 C {lab_pin.sym} 520 630 0 0 {name=l55 lab=VLW}
 C {lab_pin.sym} 520 600 0 0 {name=l56 lab=VSS}
 T {VL1 to the VLW rail in a write} 560 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MG2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MG2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l57 lab=VL2}
 C {lab_pin.sym} 980 600 0 0 {name=l58 lab=SBYB}
 C {lab_pin.sym} 1020 630 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1020 600 0 0 {name=l60 lab=VSS}
-T {VL2 to VSS, cell currents only since M15 is on VSS} 1060 560 0 0 0.2 0.2 {}
+T {VL2 to VSS, takes the B discharge of 16 cells written 1 (0.84 let VL2 reach 61 mV at fs_cold)} 1060 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MJ L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l61 lab=VL1}
 C {lab_pin.sym} 1480 600 0 0 {name=l62 lab=SBY}

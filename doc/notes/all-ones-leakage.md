@@ -21,5 +21,6 @@ With A high, the off pull-down M11 has its gate on B, and B sits on the feet wit
 | foot controller as first drawn, after the PMOS lengths of foot-standby-leakage.md | 0.656 |
 | weaker diode (MD 0.42/8) | 0.65 to 0.67 |
 | longer foot switches, N1 at 0.25 um | 0.65 to 0.67 |
+| VL2 switch MG2 widened from 0.84 um to 4 um for the write (write-vl2-switch.md) | 0.686 |
 
-None of the foot-only changes reaches 0.5. The bitcell is held at the sizes that the write inequality needs (write-inequality.md), so its junction areas and M11 are not changed here. The row is listed in signoff/pending with its figure.
+None of the foot-only changes reaches 0.5, and the wider VL2 switch that the write needs drains the feet a little more (all-ones feet at 56 mV instead of 71 mV). The bitcell is held at the sizes that the write inequality needs (write-inequality.md), so its junction areas and M11 are not changed here. The row is listed in signoff/pending with its figure.
