@@ -151,19 +151,15 @@ def circuit(wordline, start, lumped=False):
     return lines
 
 
+def preamble(title):
+    return [f"* {title}", STAMP, ".include $ROOT/spice/tolrow_row.spice", "", "vdd VDD 0 {vdd}", "vss VSS 0 0", ""]
+
+
 def write_deck():
     data = [ALL_ZEROS] + [word for _, word in WORDS] + [WORDS[-1][1]]
     address = [8] + [ROW] * (len(WORDS) + 1)
     stop = PERIOD * (len(WORDS) + 1) + PERIOD // 2
-    lines = [
-        "* write time of one row under a 16-row bitline load",
-        STAMP,
-        ".include $ROOT/spice/tolrow_row.spice",
-        "",
-        "vdd VDD 0 {vdd}",
-        "vss VSS 0 0",
-        "",
-    ]
+    lines = preamble("write time of one row under a 16-row bitline load")
     lines += inputs(data, address, range(1, len(WORDS) + 1))
     lines += [""] + circuit(f"WWL{ROW}", ALL_ZEROS)
     saves = [f"v(WWL{ROW})", "v(AST)", "v(VLW)", "v(xrow.vl1)"] + [f"v(xrow.xbit{bit}.a)" for bit in BITS]
@@ -296,16 +292,8 @@ def margin_deck():
     supply = []
     for step in range(STEPS):
         supply += [f"{{vdd-{STEP_MV * step / 1000:g}}}" if step else "{vdd}", "{vdd}"]
-    lines = [
-        "* write margin of one row, wordline level stepped down under a 16-row bitline load",
-        STAMP,
-        ".include $ROOT/spice/tolrow_row.spice",
-        "",
-        "vdd VDD 0 {vdd}",
-        "vss VSS 0 0",
-        "",
-        f"* wordline rail, {STEP_MV} mV lower for each one 1 write and back at VDD for each restore",
-    ]
+    lines = preamble("write margin of one row, wordline level stepped down under a 16-row bitline load")
+    lines += [f"* wordline rail, {STEP_MV} mV lower for each one 1 write and back at VDD for each restore"]
     lines += source("vwwl VWWL", pwl(supply))
     lines += [""] + inputs(data, [ROW] * len(data), range(len(data)))
     lines += [

@@ -16,12 +16,12 @@ The plan was reviewed against the specification before design work began, and ag
      - Checkerboard to row 7, then its inverse to row 8. A wordline that falls at the edge which changes WDATA and WROW writes the new word into the old row, and the address step 0111 to 1000 glitches rows 4 and 11.
      - serious
      - The write wordline is a self-timed pulse from tolrow_wpulse and is below 10 % at least 1 ns before the rising edge.
-     - macro bench, row 7 then row 8 with reads of 7, 4 and 11, at ff_cold (row ``function``); write bench figure ``wwl_gap_ns``
+     - macro bench, row 7 then row 8 with reads of 7, 4 and 11, at every corner (row ``function``); write bench row ``write_pulse_gap``, which misses at ss_cold and sf_hot and is listed in signoff/pending
    * - 2
      - One 0 among 1s in row k, then all zeros to row k+1. Fifteen falling bitlines returning to VLW lift the old row's VL1 and flip its 0 cell.
      - serious
      - A 0 bitline rests at VSS and is lifted to VLW only inside the assist window.
-     - write bench, pattern one 0 followed by all zeros, figures ``vlw_rest_mv`` and ``vl1_rest_mv`` (budget 50 mV)
+     - write bench, pattern one 0 followed by all zeros, rows ``write_rest_vlw`` and ``write_rest_vl1`` (50 mV)
    * - 3
      - The kit's fs corner is slow NMOS with fast PMOS, against its header comment, so a corner named for the worst write ran the wrong skew.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed against the specification before design work began, and ag
      - The feet never rise in a short macro run, so retention at raised feet and their discharge at wake-up never occur.
      - serious
      - A wake bench starts in standby from the DC solution with settled feet and a stored pattern, wakes up, reads every row and writes again.
-     - wake bench, row ``wake_function``
+     - wake bench, rows ``wake_function`` and ``wake_feet_raised``
    * - 17
      - No row times the loop from the sequencer through the macro and back with real sequencer delays, so a late RPH can let RD capture the precharged value.
      - serious
