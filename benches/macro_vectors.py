@@ -171,7 +171,12 @@ def write_bench(name, cycles, busy, memory, first_edge_ns):
 
 
 def write_wake_state():
-    """Cell states of the wake bench as nodesets, so that the operating point settles the standby feet itself."""
+    """Cell states of the wake bench.
+
+    The high node of each cell is held by .ic through the operating point, and released at time zero. The low
+    node is left free, so that it sits on the feet and the operating point settles them. Nodesets were lost where
+    the operating point needed gmin stepping (ff_cold, fs_cold, sf_hot), and every cell came up a 1.
+    """
     lines = [f"* {GENERATED}", "* stored pattern of the wake bench"]
     for row in range(16):
         word = stored_pattern(row)
@@ -179,10 +184,9 @@ def write_wake_state():
         for bit in range(16):
             one = (word >> bit) & 1
             cell = f"xmacro.xarray.xrow{row}.xbit{bit}"
-            nodes.append(f"v({cell}.a)={'{vdd}' if one else '0'}")
-            nodes.append(f"v({cell}.b)={'0' if one else '{vdd}'}")
-        for start in range(0, len(nodes), 6):
-            lines.append(".nodeset " + " ".join(nodes[start:start + 6]))
+            nodes.append(f"v({cell}.{'a' if one else 'b'})={{vdd}}")
+        for start in range(0, len(nodes), 4):
+            lines.append(".ic " + " ".join(nodes[start:start + 4]))
     (CASES / "wake_state.inc").write_text("\n".join(lines) + "\n")
 
 

@@ -39,9 +39,9 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, t
 | Supply current, both ports at 100 MHz | 450 uA | 367 uA | macro bench, tt | met |
 | Read access, RWL to SO | 2.5 ns | 0.46 ns worst | read bench, ss_cold | met |
 | Write, WWL to 90 % or 10 % | 2.5 ns | 1.63 ns (tt), 2.48 ns (fs_cold), 2.66 ns (ss_cold) | write bench | missed at ss_cold |
-| Hold margin at 1.6 V, mean - 4 sigma | 60 mV | 350 mV worst (sf_hot: mean 377 mV, sigma 6.8 mV) | hold bench, 50 samples a corner | met |
-| Hold margin at 1.5 V, every sample (stretch) | 0 mV | 332 mV lowest | hold bench, sf_hot | met |
-| Write margin at 1.6 V, mean - 4 sigma | 100 mV | 160 (tt), 125 (ff_cold), 333 (sf_hot), -20 (ss_cold), -32 mV (fs_cold) | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold |
+| Hold margin at 1.6 V, mean - 4 sigma | 60 mV | 350 mV worst (sf_hot: mean 377 mV, sigma 6.8 mV); the stored 0 is the smaller margin | hold bench, 50 samples a corner | met |
+| Hold margin at 1.5 V, every sample (stretch) | 0 mV | 331 mV lowest | hold bench, sf_hot | met |
+| Write margin at 1.6 V, mean - 4 sigma | 100 mV | 166 (tt), 126 (ff_cold), 339 (sf_hot), -18 mV (ss_cold); at fs_cold 3 of 50 samples never completed the write, so no mean is formed | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold |
 | Standby leakage against grounded feet | 0.5 | 0.686 (all ones), 0.143 (all zeros), 0.173 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
 | Standby array leakage at 1.8 V (stretch) | 30 nA | 11.8 nA | leak bench, ff_cold, 85 C | met |
 | Write pulse gap before the edge (own row) | 1 ns | 0.75 ns (ss_cold), 0.89 ns (sf_hot) | write bench | missed |

@@ -16,3 +16,7 @@ The first macro and wake runs gave no bit errors in spite of this, so the bit-er
 - The vectors start with RST_N high and pull it low at 0.1 ns, so the reset runs before the first edge. This is set in benches/macro_vectors.py for both benches.
 - The wake bench ORs a power-on standby pulse into SBY and PRE_B with sky130_fd_sc_hd__or2_2 cells on the logic supply. The pulse holds the macro in standby for the operating point and falls at 0.4 ns, after the reset has raised SBY and PRE_B from the sequencer.
 - The wake bench prints the feet level at time zero (`feet_first_mv`, `feet_last_mv`) and the lowest SBY before the wake-up edge (`sby_min_mv`), so that a start outside standby shows in its figures. At tt the feet start at 225 mV and SBY stays at 1.8 V (run `signoff sim signoff/tolrow.toml wake --corner tt`, schematic).
+
+## Cell states lost in the operating point
+
+The first CI run gave 160 bit errors in the wake bench at ff_cold, fs_cold and sf_hot: every read of the stored pattern returned 0xffff, while the words written after wake-up read back correctly. At those corners the operating point needed dynamic gmin stepping, which drops nodesets, and every cell settled with node A high. Holding both nodes of each cell by .ic pinned the low nodes at VSS and pulled the feet down with them. The high node of each cell is now held by .ic through the operating point and released at time zero, and the low node is left on the feet, so the operating point still settles them.
