@@ -30,15 +30,15 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads); no layout is drawn yet. Each was made by `signoff sim signoff/tolrow.toml BENCH --corner CORNER` on the sources of this commit, the mismatch rows with `--samples 50 --at vdd=1.6`. `signoff run` in CI repeats all of them, and its report (build/signoff/tolrow/report.json) is the record.
+Every figure below comes from the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads); no layout is drawn yet. Each comes from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json, table in build/signoff/tolrow/spec/table.md); the same figures are printed by `signoff sim signoff/tolrow.toml BENCH --corner CORNER`, the mismatch rows with `--samples 50 --at vdd=1.6`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | Whole macro, bit errors (`function_typ`, `function`) | 0 | 0 at every corner | macro bench, tt, ss_cold, ff_cold, fs_cold, sf_hot | met |
-| Wake-up from settled standby, bit errors (own row) | 0 | 0 | wake bench, tt and ss_cold; feet start at 225 mV and 304 mV | met |
+| Wake-up from settled standby, bit errors (own row) | 0 | 0 | wake bench at every corner; the feet start at 225 mV (tt) to 307 mV (ff_cold) | met |
 | Supply current, both ports at 100 MHz | 450 uA | 367 uA | macro bench, tt | met |
 | Read access, RWL to SO | 2.5 ns | 0.46 ns worst | read bench, ss_cold | met |
-| Write, WWL to 90 % or 10 % | 2.5 ns | 1.63 ns (tt), 2.48 ns (fs_cold), 2.66 ns (ss_cold) | write bench | missed at ss_cold |
+| Write, WWL to 90 % or 10 % | 2.5 ns | 1.35 ns (tt), 0.92 ns (ff_cold), 1.86 ns (sf_hot), 2.48 ns (fs_cold), 2.66 ns (ss_cold) | write bench | missed at ss_cold |
 | Hold margin at 1.6 V, mean - 4 sigma | 60 mV | 350 mV worst (sf_hot: mean 377 mV, sigma 6.8 mV); the stored 0 is the smaller margin | hold bench, 50 samples a corner | met |
 | Hold margin at 1.5 V, every sample (stretch) | 0 mV | 331 mV lowest | hold bench, sf_hot | met |
 | Write margin at 1.6 V, mean - 4 sigma | 100 mV | 166 (tt), 126 (ff_cold), 339 (sf_hot), -18 mV (ss_cold); at fs_cold 3 of 50 samples never completed the write, so no mean is formed | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold |
@@ -47,10 +47,11 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, t
 | Write pulse gap before the edge (own row) | 1 ns | 0.75 ns (ss_cold), 0.89 ns (sf_hot) | write bench | missed |
 | VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 32 mV worst (VL1, ss_cold) | write bench | met |
 | Precharge from parked or read level (own rows) | 3 ns | 0.59 ns worst | read bench, ss_cold | met |
+| Write wordline high for twice the write time | 2 x t_write | 2.35 ns against 2.70 ns (tt), 3.27 ns against 3.72 ns (sf_hot) | write bench | missed, listed as `write_pulse_width` |
 
 The model, the sequencer's own bench, reset test and flow, the drawn row and the planted faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
 
-CI wall time: WALL.
+CI wall time: about 50 minutes on 8 cores with five jobs (the first full run took 2,939 s in signoff alone), over the 30 minutes aimed at. The write-margin bench takes about 35 s a sample and 250 samples, the largest share.
 
 ## Use
 
