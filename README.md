@@ -51,7 +51,7 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, t
 
 The model, the sequencer's own bench, reset test and flow, the drawn row and the planted faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
 
-CI wall time: about 50 minutes on 8 cores with five jobs (the first full run took 2,939 s in signoff alone), over the 30 minutes aimed at. The write-margin bench takes about 35 s a sample and 250 samples, the largest share.
+CI wall time: 2,898 s (48 minutes) for the last full run of .ci/run on a clean clone with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at. The write-margin bench takes about 35 s a sample and 250 samples, the largest share.
 
 ## Use
 
