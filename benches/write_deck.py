@@ -33,11 +33,12 @@ WORDS = [
 ONE_ONE_CYCLE = 4
 REST_CYCLES = (10, 11)
 
-# write margin: the one 1 word at a lowered wordline, then a single 1 in ZERO_BIT at VDD to restore
-STEP_MV = 20
-STEPS = 24
+# write margin: the one 1 word written over its inverse at one wordline level a trial, the level found by
+# bisection within one run; the drop below the supply runs from BOTTOM_MV (wordline above VDD) to TOP_MV
 ZERO_BIT = 8
-
+BOTTOM_MV = -448
+TOP_MV = 576
+HALVINGS = 9
 
 def level(value):
     return "{vdd}" if value else "0"
@@ -285,17 +286,44 @@ def write_deck():
     return lines
 
 
+def bisection(cell, node, writes, top):
+    """Control lines that narrow the drop bracket [BOTTOM_MV, top] for one cell to its last writing level."""
+    return [
+        f"set low = {BOTTOM_MV / 1000:g}",
+        f"set high = {top}",
+        f"repeat {HALVINGS}",
+        "  let drop = ($low + $high)/2",
+        "  set trial = \"$&drop\"",
+        "  let level = vsup - drop",
+        "  alter vwwl dc = $&level",
+        "  tran 100p $t_stop",
+        f"  meas tran a_end find {node} at=$t_check",
+        f"  if a_end {writes}",
+        "    set low = $trial",
+        "  else",
+        "    set high = $trial",
+        "  end",
+        "  destroy all",
+        "end",
+        f"let margin_{cell} = 1e3*$low",
+        f"set margin_{cell} = \"$&margin_{cell}\"",
+        f"let edge_{cell} = ($low lt {BOTTOM_MV / 1000 + 0.0021:g}) or ($high gt {TOP_MV / 1000 - 0.0021:g})",
+        f"set edge_{cell} = \"$&edge_{cell}\"",
+    ]
+
+
 def margin_deck():
+    one = f"v(xrow.xbit{BIT}.a)"
+    zero = f"v(xrow.xbit{ZERO_BIT}.a)"
     restore = [int(bit == ZERO_BIT) for bit in BITS]
-    data = [ONE_ONE, restore] * STEPS
-    stop = PERIOD * (2 * STEPS - 1)
-    supply = []
-    for step in range(STEPS):
-        supply += [f"{{vdd-{STEP_MV * step / 1000:g}}}" if step else "{vdd}", "{vdd}"]
-    lines = preamble("write margin of one row, wordline level stepped down under a 16-row bitline load")
-    lines += [f"* wordline rail, {STEP_MV} mV lower for each one 1 write and back at VDD for each restore"]
-    lines += source("vwwl VWWL", pwl(supply))
-    lines += [""] + inputs(data, [ROW] * len(data), range(len(data)))
+    check = PERIOD - 0.05
+    lines = preamble("write margin of one row, wordline level found by bisection under a 16-row bitline load")
+    lines += [
+        "* wordline rail, set for each trial below the supply, or above it where a cell does not write at VDD",
+        "vwwl VWWL 0 {vdd}",
+        "",
+    ]
+    lines += inputs([ONE_ONE, ONE_ONE], [ROW, ROW], [0])
     lines += [
         "",
         "* The decoder's wordline driver for the row is copied here with its last stage on VWWL, fed from",
@@ -311,77 +339,48 @@ def margin_deck():
     lines += [
         "",
         ".csparam vsup={vdd}",
-        f".save v(xrow.xbit{BIT}.a) v(xrow.xbit{ZERO_BIT}.a)",
+        f".save {one} {zero}",
         ".options klu",
-        f".tran 100p {stop}n",
         "",
         ".control",
-        "run",
+        "* Each trial writes the one 1 word once from the stored inverse, which .ic sets again at the start of",
+        "* every transient. A cell that writes at a level has written at every higher one.",
         "let half = 0.5*vsup",
+        "set half = \"$&half\"",
+        f"set t_check = {check:g}n",
+        f"set t_stop = {PERIOD}n",
         "",
-        f"* Bit {BIT} is written a 1 and bit {ZERO_BIT} a 0 in each even cycle, and the odd cycle writes them",
-        f"* back with a single 1 so that the restore needs no more than one cell to flip to 1. A sweep ends",
-        "* at the first step that does not flip, and is cut short when a restore fails or the steps run out.",
-        "let one_flips = 0",
-        "let zero_flips = 0",
-        "let one_on = 1",
-        "let zero_on = 1",
-        "let one_restored = 1",
-        "let zero_restored = 1",
-        "foreach step " + " ".join(str(step) for step in range(STEPS)),
-        f"  let t_before = ({2 * PERIOD}*$step + 1)*1n",
-        f"  let t_after = ({2 * PERIOD}*$step + {PERIOD})*1n - 50p",
-        f"  meas tran one_before find v(xrow.xbit{BIT}.a) at=$&t_before",
-        f"  meas tran one_after find v(xrow.xbit{BIT}.a) at=$&t_after",
-        f"  meas tran zero_before find v(xrow.xbit{ZERO_BIT}.a) at=$&t_before",
-        f"  meas tran zero_after find v(xrow.xbit{ZERO_BIT}.a) at=$&t_after",
-        "  if one_on & (one_before > half)",
-        "    let one_on = 0",
-        "    let one_restored = 0",
-        "    echo \"restore of the one cell failed before step $step\"",
-        "  end",
-        "  if zero_on & (zero_before < half)",
-        "    let zero_on = 0",
-        "    let zero_restored = 0",
-        "    echo \"restore of the zero cell failed before step $step\"",
-        "  end",
-        "  if one_on & (one_after > half)",
-        "    let one_flips = one_flips + 1",
-        "  else",
-        "    let one_on = 0",
-        "  end",
-        "  if zero_on & (zero_after < half)",
-        "    let zero_flips = zero_flips + 1",
-        "  else",
-        "    let zero_on = 0",
-        "  end",
+        f"* the 1 into bit {BIT}",
+    ]
+    lines += bisection("one", one, "> $half", TOP_MV / 1000)
+    lines += [
+        "",
+        f"* the 0 into bit {ZERO_BIT}, bisected only below the margin of the 1, since the row's margin is the",
+        "* smaller of the two",
+        "set one_low = $low",
+        "let level = vsup - $one_low",
+        "alter vwwl dc = $&level",
+        "tran 100p $t_stop",
+        f"meas tran a_end find {zero} at=$t_check",
+        "if a_end < $half",
+        "  set margin_zero = $margin_one",
+        "  set edge_zero = 0",
+        "  set zero_known = 0",
+        "else",
+        "  destroy all",
+    ]
+    lines += ["  " + line for line in bisection("zero", zero, "< $half", "$one_low")]
+    lines += [
+        "  set zero_known = 1",
         "end",
         "",
-        "let flips = min(one_flips, zero_flips)",
-        "echo \"wmargin_flips = $&flips\"",
-        "if one_flips > 0",
-        f"  let margin_one = {STEP_MV}*(one_flips - 1)",
-        "  echo \"margin_one_mv = $&margin_one\"",
+        "let bounded = $edge_one or $edge_zero",
+        "echo \"margin_one_mv = $margin_one\"",
+        "if $zero_known",
+        "  echo \"margin_zero_mv = $margin_zero\"",
         "end",
-        "if zero_flips > 0",
-        f"  let margin_zero = {STEP_MV}*(zero_flips - 1)",
-        "  echo \"margin_zero_mv = $&margin_zero\"",
-        "end",
-        "",
-        f"* a margin still flipping at the last step is a lower bound, {STEP_MV * (STEPS - 1)} mV",
-        "if flips > 0",
-        "  let margin = min(margin_one, margin_zero)",
-        "  let one_known = one_restored & (one_on = 0)",
-        "  let zero_known = zero_restored & (zero_on = 0)",
-        "  let known = ((margin_one <= margin_zero) & one_known) | ((margin_zero <= margin_one) & zero_known)",
-        "  let bounded = one_on & zero_on",
-        "  if known | bounded",
-        "    echo \"margin_mv = $&margin\"",
-        "    echo \"wmargin_bounded = $&bounded\"",
-        "  else",
-        "    echo \"error: the smaller margin is cut short by a failed restore\"",
-        "  end",
-        "end",
+        "echo \"margin_mv = $margin_zero\"",
+        "echo \"wmargin_bounded = $&bounded\"",
         ".endc",
         ".end",
     ]
