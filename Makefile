@@ -11,10 +11,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist generated typ mc test signoff clean
+.PHONY: all build netlist generated typ mc devices test signoff clean
 all: build
 
 build: netlist cosim
@@ -49,6 +50,20 @@ mc: build
 	@$(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(not 1.5 <= v <= 1.95)' '$(VDD)' 2>/dev/null \
 	  || { echo "error: VDD=$(VDD) is not a supply between 1.5 and 1.95 V" >&2; exit 1; }
 	signoff sim $(CONFIG) hold wmargin -j $(JOBS) --samples 50 --at vdd=$(VDD)
+
+# the write devices of the bitcell alone, at the slow-NMOS corners
+devices:
+	@$(call need,ngspice,it simulates the devices)
+	@test -f $(KITLIB) || { echo "error: no $(KITLIB)" >&2; exit 1; }
+	@mkdir -p build/devices
+	@for corner in fs ss; do \
+	  { echo "* tolrow bitcell write devices, $$corner, -40 C, $(VDD) V"; echo ".lib $(KITLIB) $$corner"; \
+	    echo ".temp -40"; echo ".param vdd=$(VDD)"; tail -n +2 benches/write_devices.sp; } > build/devices/$$corner.sp; \
+	  (cd build/devices && ngspice -b $$corner.sp > $$corner.log 2>&1); \
+	  grep -q 'ceiling_margin_mv = ' build/devices/$$corner.log \
+	    || { echo "error: no figures in build/devices/$$corner.log" >&2; exit 1; }; \
+	  echo "$$corner, -40 C, $(VDD) V"; sed -n 's/^[a-z0-9.]*\.\([a-z0-9_]* = \)/  \1/p' build/devices/$$corner.log; \
+	done
 
 test: build
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || { echo "error: pytest not found for $(PYTHON)" >&2; exit 1; }

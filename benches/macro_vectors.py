@@ -86,6 +86,28 @@ def macro_sequence():
     cycles.append(Command(we=1, wa=3, wd=0xC3A5, re=1, ra=3))
     cycles.append(Command(re=1, ra=3))
 
+    # a row read in one cycle and written in the next
+    cycles.append(Command(re=1, ra=5))
+    cycles.append(Command(we=1, wa=5, wd=0x3CC3, re=1, ra=6))
+    cycles.append(Command(re=1, ra=5))
+
+    # a write, then a cycle that only reads that row, so that the write enable falls between them
+    cycles.append(Command(we=1, wa=9, wd=0x6996))
+    cycles.append(Command(re=1, ra=9))
+
+    # back-to-back collisions, on one row and then the next
+    cycles.append(Command(we=1, wa=12, wd=0x1234, re=1, ra=12))
+    cycles.append(Command(we=1, wa=12, wd=0xEDCB, re=1, ra=12))
+    cycles.append(Command(we=1, wa=13, wd=0xA55A, re=1, ra=13))
+    cycles.append(Command(re=1, ra=12))
+    cycles.append(Command(re=1, ra=13))
+
+    # a standby request of one cycle, with a read pending at both of its edges
+    cycles.append(Command(re=1, ra=2))
+    cycles.append(Command(stby=1, re=1, ra=9))
+    cycles.append(Command(re=1, ra=12))
+    cycles.append(Command(re=1, ra=5))
+
     # standby with a command on its edge, ignored commands inside
     cycles.append(Command(stby=1, we=1, wa=5, wd=0x0FF0, re=1, ra=3))
     for _ in range(STANDBY_CYCLES):

@@ -23,4 +23,10 @@ With A high, the off pull-down M11 has its gate on B, and B sits on the feet wit
 | longer foot switches, N1 at 0.25 um | 0.65 to 0.67 |
 | VL2 switch MG2 widened from 0.84 um to 4 um for the write (write-vl2-switch.md) | 0.686 |
 
+Two more foot-only trials were run at ff_cold, 85 C, 1.8 V on the schematic (leak bench): the ground switches MG1 and MG2 at L = 1 um gave 0.703 with the all-ones feet at 50 mV, and a diode four times weaker on top of that gave 0.693 with the feet at 54 mV. Neither raises the feet, because the reverse junctions on the feet sink about as much current as the all-ones cells leak into them, and the sixteen 3 um sources of M12 on VL2 are the largest of those junctions.
+
 None of the foot-only changes reaches 0.5, and the wider VL2 switch that the write needs drains the feet a little more (all-ones feet at 56 mV instead of 71 mV). The bitcell is held at the sizes that the write inequality needs (write-inequality.md), so its junction areas and M11 are not changed here. The row is listed in signoff/pending with its figure.
+
+## Drawn cell
+
+Junction area on the feet decides this pattern, so the drawn cell shares its diffusions on the feet with its neighbours along the word and joins M13 and M11 at node A in one diffusion. The ratio of each pattern on the extracted cells is given below. No further attempt is spent on this row.

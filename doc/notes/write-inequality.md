@@ -27,3 +27,25 @@ The static inequality closes with the chosen sizes. It is not sufficient, howeve
 - The gate of P12 couples the rising A into B and lifts B above VDD for a while. P12 was therefore kept at 0.42/1.0 rather than 3.0 um long, which also lets B rise fast enough in a write of 0 that P11 can't restore A after WWL falls (P12 at 0.42/3.0 lost every 0 write at fs_cold and ss_cold).
 
 With the chosen sizes the nominal cell at fs_cold, 1.6 V, writes a 1 with WWL at VDD in about 2.2 ns and still writes with WWL 40 mV below VDD, but not 60 mV below (M13 4.0/0.15 with M11 0.42/3.0 and M12 4.0/0.15 moved that to 60 mV, not 80 mV). The write margin rows (100 mV at mean minus 4 sigma) are therefore expected to miss at fs_cold and ss_cold. They are carried as pending with the measured figures; nothing else of the design was weakened to compensate.
+
+## The slow-NMOS corners at 1.6 V
+
+`make devices` simulates the cell's write devices alone (benches/write_devices.sp, nominal devices from the kit's fs and ss sections at -40 C and 1.6 V, the schematic's sizes). The ceiling is found as above, with WWL at VDD and at 100 mV below it. The thresholds are the model's own (BSIM4 vth at the operating point), with M13's body at VSS and its source at the ceiling, and with M12's source and body at VSS. Currents are taken with the drain at half the supply.
+
+| Figure | fs_cold | ss_cold |
+|---|---|---|
+| Ceiling of A, WWL at VDD | 788 mV | 789 mV |
+| Ceiling of A, WWL 100 mV below VDD | 701 mV | 702 mV |
+| Vt(M13), source at the ceiling, WWL at VDD | 933 mV | 927 mV |
+| Vt(M12) | 831 mV | 812 mV |
+| VM(B) | 609 mV | 570 mV |
+| M12 current, gate at the ceiling of a full wordline | 11.7 uA | 14.5 uA |
+| M12 current, gate at the ceiling of a wordline 100 mV low | 1.56 uA | 2.24 uA |
+| P12 current, gate at the ceiling of a full wordline | 2.1 nA | 0.39 nA |
+| Gate capacitance of M11 on node B | 5.3 fF | 5.3 fF |
+
+Vt(M13) with its body at the ceiling is some 0.93 V, while the gate stands only 0.81 V above the ceiling even with a full wordline. M13 delivers the 1 in weak inversion, and A approaches its ceiling only logarithmically in time. M12 sees the ceiling on its gate, within 40 mV of its own Vt, so it also works at the edge of weak inversion. Its current falls by a factor of 7.5 (fs_cold) and 6.5 (ss_cold) when the wordline drops 100 mV. P12 is a thousand times weaker still, so the static inequality holds with 92 mV (fs_cold) and 133 mV (ss_cold) to spare even at the lower wordline. Given enough time, the cell flips there.
+
+The write margin is therefore a race, not a static limit. Node B holds about 10 fF (M11's long gate is half of it) and must fall from VDD to below the trip point of A through M12 while the wordline is high. At 1.56 uA that takes about 10 fF x 1 V / 1.56 uA = 6 ns, against a wordline pulse of 2 ns to 3 ns, and at the full wordline (11.7 uA) about 1 ns. The cell writes in one pulse only while M12's current at the ceiling stays above roughly 5 uA, and on the slope measured above that is 40 mV to 50 mV below the full wordline. This agrees with the mean margins that the bisection bench measures at these corners (20 mV to 45 mV).
+
+A mean minus 4 sigma of 100 mV would need M12 to carry the same current with its gate 150 mV lower, that is Vt(M12) and Vt(M13) together some 150 mV lower, or a pulse several times longer than the cycle leaves. Neither is available with the kit's nfet_01v8 at these corners within a 10 ns cycle, and a wider M12 or M13 moves the margin only by the logarithm of the width ratio (M13 and M12 at 4.0/0.15 gained 20 mV). The rows stay out of reach, with their measured figures.
