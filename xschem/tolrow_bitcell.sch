@@ -24,12 +24,12 @@ C {lab_pin.sym} 480 0 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VL1}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
 T {long, so M13 wins with VL1 raised} 560 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=P11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=P11 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=B}
 C {lab_pin.sym} 1020 30 0 0 {name=l11 lab=A}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=VDD}
-T {long for standby leakage, still restores A after a 1} 1060 -40 0 0 0.2 0.2 {}
+T {0.3 long, so A completes a written 1 in time at ss_cold, while all-zeros standby leakage rises only 11 %} 1060 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M12 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=A}
