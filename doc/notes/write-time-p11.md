@@ -17,7 +17,7 @@ Each was run on the schematic with `signoff sim signoff/tolrow.toml write --corn
 | 0.84/0.5 | 2.48 ns | 13.2 nA | 0.143 |
 | 0.42/0.3 (chosen) | 2.34 ns | 14.6 nA | 0.154 |
 
-At the minimum length P11 leaks forty times more when it is off, which the standby rows can't carry. At 0.3 um it leaks 11 % more and writes within the limit. M11 was left at 0.42/2.0, because a shorter M11 pulls harder against M13 while A rises, and that costs the write margin that already misses at these corners.
+At the minimum length P11 leaks forty times more when it is off, which the standby rows can't carry. At 0.3 um it leaks 11 % more and writes within the limit. A shorter M11 would take charge off node B too, but it would pull harder against M13 while A rises, at the cost of the write margin that already misses at these corners, so it was not tried and M11 stays 0.42/2.0.
 
 ## Fix
 
