@@ -15,7 +15,7 @@ KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist generated typ mc devices test signoff clean
+.PHONY: all build netlist generated typ mc devices crossings test signoff clean
 all: build
 
 build: netlist cosim
@@ -64,6 +64,18 @@ devices:
 	    || { echo "error: no figures in build/devices/$$corner.log" >&2; exit 1; }; \
 	  echo "$$corner, -40 C, $(VDD) V"; sed -n 's/^[a-z0-9.]*\.\([a-z0-9_]* = \)/  \1/p' build/devices/$$corner.log; \
 	done
+
+# each block's shortest benches where the specification's ranges cross, outside sign-off
+crossings: build
+	@$(call need,signoff,it runs the benches)
+	@status=0; \
+	for crossing in "ss_cold --at temp=85" "ff_cold --at vdd=1.6 --at temp=85" "fs_cold --at temp=85"; do \
+	  corner=$${crossing%% *}; \
+	  signoff sim $(CONFIG) read write hold --samples 2 -j $(JOBS) --corner $$crossing \
+	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1 || status=1; \
+	  grep -E '^row|error' build/crossings_$$corner.log; \
+	done; \
+	exit $$status
 
 test: build
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || { echo "error: pytest not found for $(PYTHON)" >&2; exit 1; }
