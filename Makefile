@@ -11,17 +11,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(foreach cell,tolrow_bitcell tolrow_foot tolrow_row,build/layout/$(cell).mag)
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist generated typ mc test signoff clean
+.PHONY: all build netlist layout generated typ mc test signoff clean
 all: build
 
-build: netlist cosim
+build: netlist cosim layout
 
 include mk/cosim.mk
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/tolrow_row_lvs.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@$(call need,xschem,the leaf cells are netlisted from their schematics)
@@ -30,6 +32,20 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: no subcircuit in $@" >&2; rm -f $@; exit 1; }
+
+# the row for LVS: the netlisted leaf cells ahead of the hand-written row
+build/netlist/tolrow_row_lvs.spice: build/netlist/tolrow_bitcell.spice build/netlist/tolrow_foot.spice spice/tolrow_row.spice
+	cat $^ > $@
+
+layout: $(LAYOUTS)
+
+# one run of the script draws and saves all three cells
+$(LAYOUTS) &: layout/tolrow_row.tcl
+	@$(call need,magic,the row is drawn in Magic)
+	@test -f $(MAGICRC) || { echo "error: no Magic rc file under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
+	@grep '^drc ' build/layout/magic.log
 
 # regenerates the committed netlists and bench vectors from their scripts
 generated:

@@ -22,11 +22,4 @@ xbit13 WBL13 WWL RBL13 RWL VL1 VL2 VDD VSS tolrow_bitcell
 xbit14 WBL14 WWL RBL14 RWL VL1 VL2 VDD VSS tolrow_bitcell
 xbit15 WBL15 WWL RBL15 RWL VL1 VL2 VDD VSS tolrow_bitcell
 
-* wire loads, estimated for a 2.8 um cell pitch and 48 um of row
-* wordlines on poly strapped in metal1, about 0.12 fF/um
-cwwl WWL VSS 6f
-crwl RWL VSS 6f
-* feet in metal1 along the row, about 0.1 fF/um
-cvl1 VL1 VSS 5f
-cvl2 VL2 VSS 5f
 .ends tolrow_row
