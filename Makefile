@@ -12,11 +12,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(foreach cell,tolrow_bitcell tolrow_foot tolrow_row,build/layout/$(cell).mag)
+LAYOUTS := $(foreach cell,tolrow_bitcell tolrow_foot tolrow_row,build/layout/$(cell).mag) build/layout/tolrow_row.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist layout generated typ mc test signoff clean
+.PHONY: all build netlist layout picture generated typ mc test signoff clean
 all: build
 
 build: netlist cosim layout
@@ -46,6 +47,12 @@ $(LAYOUTS) &: layout/tolrow_row.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
 	@grep '^drc ' build/layout/magic.log
+
+picture: doc/tolrow_row.png
+
+doc/tolrow_row.png: layout/render.py build/layout/tolrow_row.gds
+	@$(KLAYOUT_PYTHON) -c 'import klayout.lay' 2>/dev/null || { echo "error: no klayout module for $(KLAYOUT_PYTHON)" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/tolrow_row.gds $@
 
 # regenerates the committed netlists and bench vectors from their scripts
 generated:

@@ -30,7 +30,7 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads); no layout is drawn yet. Each comes from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json, table in build/signoff/tolrow/spec/table.md); the same figures are printed by `signoff sim signoff/tolrow.toml BENCH --corner CORNER`, the mismatch rows with `--samples 50 --at vdd=1.6`.
+Every figure below comes from the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads), as it stood before the bitcell and the foot controller were drawn. Each comes from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json, table in build/signoff/tolrow/spec/table.md); the same figures are printed by `signoff sim signoff/tolrow.toml BENCH --corner CORNER`, the mismatch rows with `--samples 50 --at vdd=1.6`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -49,9 +49,35 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, t
 | Precharge from parked or read level (own rows) | 3 ns | 0.59 ns worst | read bench, ss_cold | met |
 | Write wordline high for twice the write time | 2 x t_write | 2.35 ns against 2.70 ns (tt), 3.27 ns against 3.72 ns (sf_hot) | write bench | missed, listed as `write_pulse_width` |
 
-The model, the sequencer's own bench, reset test and flow, the drawn row and the planted faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
+The model, the sequencer's own bench, reset test and flow, the benches of the drawn row and the planted faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
 
 CI wall time: 2,898 s (48 minutes) for the last full run of .ci/run on a clean clone with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at. The write-margin bench takes about 35 s a sample and 250 samples, the largest share.
+
+## Layout
+
+The drawn core is tolrow_row, sixteen bitcells and their foot controller, drawn in Magic by layout/tolrow_row.tcl under the kit's ordinary logic rules. `make layout` runs the script into build/layout (tolrow_bitcell.mag, tolrow_foot.mag, tolrow_row.mag and tolrow_row.gds). No layout file is committed.
+
+![tolrow_row, bit 0 on the left, the foot controller on the right](doc/tolrow_row.png)
+
+The bitcell is drawn once with every gate vertical and is stepped along the word, each odd cell mirrored about its vertical edge. Neighbours share only their VDD, VSS, VL1 and VL2 contacts, so the sources of M11 and M12 on the feet are split between two cells. M13's write bitline contact is centred on the top edge, where the next row of the array, mirrored, shares it, and it never lies on an edge shared along the word. Node A is one diffusion for M13 and M11. The wordlines and the rails run along the row in metal1 and the bitlines across it in metal2. Every bitcell holds an nwell tap and a substrate tap, so a lone cell extracts and matches by itself. The foot controller puts its logic in one P row and one N row with a poly column for each input, and its ground switches, standby join and diode beside them on the row's rails.
+
+| Item | Value |
+|---|---|
+| Bitcell pitch | 3.78 um by 5.25 um, 19.8 um2 a bit |
+| Foot controller | 17.4 um by 5.2 um |
+| Row | 78.2 um by 5.5 um, 431 um2 |
+| M11 source on VL1, extracted in the row | 0.059 um2, 0.70 um perimeter a cell |
+| M12 source on VL2, extracted in the row | 0.42 um2, 3.28 um perimeter a cell; 0.795 um2 at the two end cells |
+
+The schematic gives each of those sources 0.122 um2 and 0.87 um2. A lone bitcell, as signoff/tolrow.toml extracts it for the benches, has the unshared areas (0.111 um2 and 0.795 um2), so its benches count more junction on the feet than the drawn row has.
+
+| Port | Layer | Runs |
+|---|---|---|
+| WBL0 to WBL15, RBL0 to RBL15 | metal2 | across the row |
+| WWL, RWL, VDD, VSS | metal1 | along the row |
+| SEL, SBY, VLW | metal1 | in the foot controller |
+
+`signoff run signoff/tolrow_row.toml --only drc,lvs` checks the row against the kit's KLayout deck and Magic's full rules, and matches it to build/netlist/tolrow_row_lvs.spice, which `make netlist` puts together from the two netlisted leaf cells and spice/tolrow_row.spice. `make picture` draws doc/tolrow_row.png again from the GDS.
 
 ## Use
 
@@ -67,6 +93,8 @@ build the leaf netlists and the sequencer, then run the main job and the tests. 
 | `make mc VDD=1.6` | hold and write margins, 50 mismatch samples with fixed seeds at each corner |
 | `make signoff` | `signoff run` on signoff/tolrow.toml |
 | `make generated` | types out the array and macro netlists and the macro bench vectors again |
+| `make layout` | draws the bitcell, the foot controller and the row into build/layout |
+| `make picture` | renders doc/tolrow_row.png from the drawn row |
 
 A missing tool, or a VDD outside 1.5 V to 1.95 V, stops a target with an error.
 
@@ -97,8 +125,9 @@ A read of the row written in the same cycle is not served: its wordline stays lo
 |---|---|
 | xschem/ | leaf cells: bitcell, foot controller, write pulse, write driver, read sense, row decoder |
 | spice/ | tolrow_row (hand-written); tolrow_array and tolrow_macro, typed out by spice/generate.py |
+| layout/ | the Magic script of the row and the script that renders its picture |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the macro vectors (benches/macro_vectors.py) and the bit-error counter |
 | tests/ | tests of the project's own scripts; tests/cases holds the generated bench vectors |
-| doc/ | the design review table and design notes |
+| doc/ | the design review table, design notes and the picture of the drawn row |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
