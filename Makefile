@@ -17,7 +17,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist layout picture generated typ mc test signoff clean
+.PHONY: all build netlist layout picture pex generated typ mc test signoff clean
 all: build
 
 build: netlist cosim layout
@@ -54,12 +54,19 @@ doc/tolrow_row.png: layout/render.py build/layout/tolrow_row.gds
 	@$(KLAYOUT_PYTHON) -c 'import klayout.lay' 2>/dev/null || { echo "error: no klayout module for $(KLAYOUT_PYTHON)" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/tolrow_row.gds $@
 
+# the drawn row signed off alone, then the write and read benches on the extracted bitcell and foot
+pex: build
+	@$(call need,signoff,it checks and extracts the drawn row)
+	signoff run signoff/tolrow_row.toml -j 2
+	signoff sim $(CONFIG) write read --corner tt -j 2 --out build/sim_pex
+
 # regenerates the committed netlists and bench vectors from their scripts
 generated:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/macro_vectors.py
 	$(PYTHON) benches/leak_deck.py
 	$(PYTHON) benches/write_deck.py
+	$(PYTHON) benches/row_write_deck.py
 
 typ: build
 	@$(call need,signoff,it runs the benches)
