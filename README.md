@@ -49,7 +49,7 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, t
 | Precharge from parked or read level (own rows) | 3 ns | 0.59 ns worst | read bench, ss_cold | met |
 | Write wordline high for twice the write time | 2 x t_write | 2.35 ns against 2.70 ns (tt), 3.27 ns against 3.72 ns (sf_hot) | write bench | missed, listed as `write_pulse_width` |
 
-The model, the sequencer's own bench, reset test and flow, the benches of the drawn row and the planted faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
+The model, the sequencer's own bench, reset test and flow, and the planted circuit and logic faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
 
 CI wall time: 2,898 s (48 minutes) for the last full run of .ci/run on a clean clone with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at. The write-margin bench takes about 35 s a sample and 250 samples, the largest share.
 
@@ -65,7 +65,8 @@ The bitcell is drawn once with every gate vertical and is stepped along the word
 |---|---|
 | Bitcell pitch | 3.78 um by 5.25 um, 19.8 um2 a bit |
 | Foot controller | 17.4 um by 5.2 um |
-| Row | 78.2 um by 5.5 um, 431 um2 |
+| Row | 78.2 um by 5.5 um, 431.4 um2, 27.0 um2 a bit with the foot controller |
+| Wiring capacitance of the row, extracted | 135 fF |
 | M11 source on VL1, extracted in the row | 0.059 um2, 0.70 um perimeter a cell |
 | M12 source on VL2, extracted in the row | 0.42 um2, 3.28 um perimeter a cell; 0.795 um2 at the two end cells |
 
@@ -77,7 +78,30 @@ The schematic gives each of those sources 0.122 um2 and 0.87 um2. A lone bitcell
 | WWL, RWL, VDD, VSS | metal1 | along the row |
 | SEL, SBY, VLW | metal1 | in the foot controller |
 
-`signoff run signoff/tolrow_row.toml --only drc,lvs` checks the row against the kit's KLayout deck and Magic's full rules, and matches it to build/netlist/tolrow_row_lvs.spice, which `make netlist` puts together from the two netlisted leaf cells and spice/tolrow_row.spice. `make picture` draws doc/tolrow_row.png again from the GDS.
+signoff/tolrow_row.toml checks the row against the kit's KLayout deck and Magic's full rules, matches it to build/netlist/tolrow_row_lvs.spice (which `make netlist` puts together from the two netlisted leaf cells and spice/tolrow_row.spice), extracts it and runs the row_write bench on it. In signoff/tolrow.toml the bitcell and the foot controller carry layout keys, so every bench of the macro simulates their extracted netlists inside the hand-written row, array and macro. `make pex` runs `signoff run signoff/tolrow_row.toml`, then the write and read benches of signoff/tolrow.toml at tt into build/sim_pex. `make picture` draws doc/tolrow_row.png again from the GDS.
+
+The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.py) writes the words of the write bench into the drawn row alone, with each write bitline loaded by 15 more drawn rows that hold the inverse of the one 1 word. WWL, SEL, SBY, VLW and each WBL are driven by copies of the output stages of their real drivers, whose gates switch at the times measured in the write bench at ss_cold. Those times serve every corner, so at tt, ff_cold and sf_hot the slowest write is a 0 that waits for the ss_cold assist window to close, and the figure is pessimistic there. At ss_cold the bench and the write bench on the same extracted bitcell agree within 5 ps.
+
+A planted fault (tests/faults/foot_drain_on_vss.patch) drops the shared drain of the foot's ground and assist switches onto the VSS track, and LVS catches it.
+
+### Extracted figures
+
+| Figure | Schematic | Extracted | Run |
+|---|---|---|---|
+| Write time, tt | 1.352 ns | 1.346 ns | write bench, tt (`make pex`, build/sim_pex) |
+| Read access, tt | 0.256 ns | 0.434 ns | read bench, tt (`make pex`; schematic with `--schematic`) |
+| Precharge, tt | 0.322 ns | 0.510 ns | read bench, tt, as above |
+| Write time, ss_cold | 2.66 ns | 3.53 ns | write bench, ss_cold |
+| Write time, fs_cold | 2.48 ns | FS_WRITE | write bench, fs_cold |
+| Write pulse gap, ss_cold | 0.75 ns | 0.72 ns | write bench, ss_cold |
+| VL1 at rest, ss_cold | 32 mV | 40 mV | write bench, ss_cold |
+| Row write time | | 1.97 ns (tt), 3.53 ns (ss_cold), 1.97 ns (ff_cold), 3.33 ns (fs_cold), 1.88 ns (sf_hot) | row_write bench, `signoff run signoff/tolrow_row.toml` |
+| Standby leakage against grounded feet, all ones | 0.686 | 0.676 | leak bench, ff_cold, 85 C, 1.95 V |
+| Same, all zeros | 0.143 | 0.143 | as above |
+| Same, checkerboard | 0.173 | 0.172 | as above |
+| Standby array leakage at 1.8 V | 11.8 nA | 11.8 nA | leak bench, ff_cold, 85 C |
+
+The extracted write and read figures come from `signoff sim signoff/tolrow.toml write read --corner CORNER`, the leakage from `signoff sim signoff/tolrow.toml leak --corner ff_cold -j 1`, both with the extracted bitcell and foot controller and the rest of the macro on its schematics. The schematic figures of the tt rows come from the same benches with `--schematic`, the others from the CI run of the Results table. The drawn cell writes a 1 more slowly at the slow-NMOS corners, because its wiring on B and A lengthens the stall of node A (doc/notes/drawn-cell-write-time.md). The read bitline carries about 0.85 fF of extracted wiring from every cell on top of the array's estimated 8 fF, which slows the read and the precharge at tt by 60 % to 70 %.
 
 ## Use
 
@@ -92,9 +116,10 @@ build the leaf netlists and the sequencer, then run the main job and the tests. 
 |---|---|
 | `make mc VDD=1.6` | hold and write margins, 50 mismatch samples with fixed seeds at each corner |
 | `make signoff` | `signoff run` on signoff/tolrow.toml |
-| `make generated` | types out the array and macro netlists and the macro bench vectors again |
+| `make generated` | types out the array and macro netlists, the generated decks and the macro bench vectors again |
 | `make layout` | draws the bitcell, the foot controller and the row into build/layout |
 | `make picture` | renders doc/tolrow_row.png from the drawn row |
+| `make pex` | signs off the drawn row (DRC, LVS, extraction, row_write at five corners, the layout fault), then runs the write and read benches at tt on the extracted cells |
 
 A missing tool, or a VDD outside 1.5 V to 1.95 V, stops a target with an error.
 
@@ -127,7 +152,7 @@ A read of the row written in the same cycle is not served: its wordline stays lo
 | spice/ | tolrow_row (hand-written); tolrow_array and tolrow_macro, typed out by spice/generate.py |
 | layout/ | the Magic script of the row and the script that renders its picture |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the macro vectors (benches/macro_vectors.py) and the bit-error counter |
-| tests/ | tests of the project's own scripts; tests/cases holds the generated bench vectors |
+| benches/ | ngspice decks, the scripts that type out the generated ones, and the bit-error counter |
+| tests/ | tests of the project's own scripts; tests/cases holds the generated bench vectors and tests/faults the planted faults |
 | doc/ | the design review table, design notes and the picture of the drawn row |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -1,0 +1,13 @@
+# Write time of the drawn bitcell at ss_cold
+
+The extracted bitcell writes a 1 more slowly than its schematic at the slow-NMOS corners. At ss_cold the write bench gives 3.53 ns with the extracted bitcell and foot controller against 2.66 ns on the schematic, and the row_write bench of the drawn row gives 3.53 ns at ss_cold and 3.33 ns at fs_cold. The limit is 2.5 ns. At tt the two agree (1.346 ns extracted, 1.352 ns schematic).
+
+## Cause
+
+Node A of a written 1 rises at once to about 0.75 V, V(WWL) less the threshold of M13, and stays there until B falls. With A at that level M12 conducts well under a microampere, so the stall lasts in proportion to the charge on B. Magic extracts about 2.0 fF of wiring on B and 1.5 fF on A in a lone bitcell, 0.34 fF of it between the two. Most of B's share lies under the metal1 rails, which its local interconnect column beside M12 crosses five times.
+
+A run of the ss_cold write bench with the extracted bitcell but without its wiring capacitance on B gave 2.93 ns, and one without the wiring on A gave 3.05 ns, so B's wiring costs about 0.6 ns and A's about 0.5 ns.
+
+## Fix
+
+Not fixed. The stall is the one that sets the schematic's 2.66 ns (doc/notes/write-inequality.md), and the drawn wiring only lengthens it. A shorter B, with M12 folded into two fingers and B kept off the rails, would win back part of the 0.6 ns, but not the 0.16 ns that the schematic is over the limit.
