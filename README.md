@@ -80,7 +80,7 @@ The schematic gives each of those sources 0.122 um2 and 0.87 um2. A lone bitcell
 
 signoff/tolrow_row.toml checks the row against the kit's KLayout deck and Magic's full rules, matches it to build/netlist/tolrow_row_lvs.spice (which `make netlist` puts together from the two netlisted leaf cells and spice/tolrow_row.spice), extracts it and runs the row_write bench on it. In signoff/tolrow.toml the bitcell and the foot controller carry layout keys, so every bench of the macro simulates their extracted netlists inside the hand-written row, array and macro. `make pex` runs `signoff run signoff/tolrow_row.toml`, then the write and read benches of signoff/tolrow.toml at tt into build/sim_pex. `make picture` draws doc/tolrow_row.png again from the GDS.
 
-The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.py) writes the words of the write bench into the drawn row alone, with each write bitline loaded by 15 more drawn rows that hold the inverse of the one 1 word. WWL, SEL, SBY, VLW and each WBL are driven by copies of the output stages of their real drivers, whose gates switch at the times measured in the write bench at ss_cold. Those times serve every corner, so at tt, ff_cold and sf_hot the slowest write is a 0 that waits for the ss_cold assist window to close, and the figure is pessimistic there. At ss_cold the bench and the write bench on the same extracted bitcell agree within 5 ps.
+The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.py) writes the words of the write bench into the drawn row alone, with each write bitline loaded by 15 more drawn rows that hold the inverse of the one 1 word. WWL, SEL, SBY, VLW and each WBL are driven by copies of the output stages of their real drivers, whose gates switch at the times measured in the write bench at ss_cold. Those times serve every corner, so at tt, ff_cold and sf_hot the slowest write is a 0 that waits for the ss_cold assist window to close, and the figure is pessimistic there. At ss_cold the bench gives 3.528 ns and the write bench on the extracted bitcell 3.529 ns. At fs_cold the bench gives 3.33 ns against the write bench's 3.41 ns, because the real write pulse there ends earlier and the written 1 reaches 90 % through P11 after it.
 
 A planted fault (tests/faults/foot_drain_on_vss.patch) drops the shared drain of the foot's ground and assist switches onto the VSS track, and LVS catches it.
 
@@ -92,7 +92,7 @@ A planted fault (tests/faults/foot_drain_on_vss.patch) drops the shared drain of
 | Read access, tt | 0.256 ns | 0.434 ns | read bench, tt (`make pex`; schematic with `--schematic`) |
 | Precharge, tt | 0.322 ns | 0.510 ns | read bench, tt, as above |
 | Write time, ss_cold | 2.66 ns | 3.53 ns | write bench, ss_cold |
-| Write time, fs_cold | 2.48 ns | FS_WRITE | write bench, fs_cold |
+| Write time, fs_cold | 2.48 ns | 3.41 ns | write bench, fs_cold |
 | Write pulse gap, ss_cold | 0.75 ns | 0.72 ns | write bench, ss_cold |
 | VL1 at rest, ss_cold | 32 mV | 40 mV | write bench, ss_cold |
 | Row write time | | 1.97 ns (tt), 3.53 ns (ss_cold), 1.97 ns (ff_cold), 3.33 ns (fs_cold), 1.88 ns (sf_hot) | row_write bench, `signoff run signoff/tolrow_row.toml` |

@@ -1,6 +1,6 @@
-# Write time of the drawn bitcell at ss_cold
+# Write time of the drawn bitcell at the slow-NMOS corners
 
-The extracted bitcell writes a 1 more slowly than its schematic at the slow-NMOS corners. At ss_cold the write bench gives 3.53 ns with the extracted bitcell and foot controller against 2.66 ns on the schematic, and the row_write bench of the drawn row gives 3.53 ns at ss_cold and 3.33 ns at fs_cold. The limit is 2.5 ns. At tt the two agree (1.346 ns extracted, 1.352 ns schematic).
+The extracted bitcell writes a 1 more slowly than its schematic at the slow-NMOS corners. With the extracted bitcell and foot controller the write bench gives 3.53 ns at ss_cold and 3.41 ns at fs_cold, against 2.66 ns and 2.48 ns on the schematic. The row_write bench of the drawn row gives 3.53 ns at ss_cold and 3.33 ns at fs_cold. The limit is 2.5 ns. At tt the extracted and schematic write times agree (1.346 ns and 1.352 ns).
 
 ## Cause
 
