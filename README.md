@@ -95,13 +95,13 @@ A planted fault (tests/faults/foot_drain_on_vss.patch) drops the shared drain of
 | Write time, fs_cold | 2.48 ns | 3.41 ns | write bench, fs_cold |
 | Write pulse gap, ss_cold | 0.75 ns | 0.72 ns | write bench, ss_cold |
 | VL1 at rest, ss_cold | 32 mV | 40 mV | write bench, ss_cold |
-| Row write time | | 1.97 ns (tt), 3.53 ns (ss_cold), 1.97 ns (ff_cold), 3.33 ns (fs_cold), 1.88 ns (sf_hot) | row_write bench, `signoff run signoff/tolrow_row.toml` |
+| Row write time | not simulated | 1.97 ns (tt), 3.53 ns (ss_cold), 1.97 ns (ff_cold), 3.33 ns (fs_cold), 1.88 ns (sf_hot) | row_write bench, `signoff run signoff/tolrow_row.toml` |
 | Standby leakage against grounded feet, all ones | 0.686 | 0.676 | leak bench, ff_cold, 85 C, 1.95 V |
 | Same, all zeros | 0.143 | 0.143 | as above |
 | Same, checkerboard | 0.173 | 0.172 | as above |
 | Standby array leakage at 1.8 V | 11.8 nA | 11.8 nA | leak bench, ff_cold, 85 C |
 
-The extracted write and read figures come from `signoff sim signoff/tolrow.toml write read --corner CORNER`, the leakage from `signoff sim signoff/tolrow.toml leak --corner ff_cold -j 1`, both with the extracted bitcell and foot controller and the rest of the macro on its schematics. The schematic figures of the tt rows come from the same benches with `--schematic`, the others from the CI run of the Results table. The drawn cell writes a 1 more slowly at the slow-NMOS corners, because its wiring on B and A lengthens the stall of node A (doc/notes/drawn-cell-write-time.md). The read bitline carries about 0.85 fF of extracted wiring from every cell on top of the array's estimated 8 fF, which slows the read and the precharge at tt by 60 % to 70 %.
+The extracted write and read figures come from `signoff sim signoff/tolrow.toml write read --corner CORNER`, the leakage from `signoff sim signoff/tolrow.toml leak --corner ff_cold -j 1`, both with the extracted bitcell and foot controller and the rest of the macro on its schematics. The schematic read and precharge figures at tt come from the read bench with `--schematic`, the other schematic figures from the CI run behind the Results table. The drawn cell writes a 1 more slowly at the slow-NMOS corners, because its wiring on B and A lengthens the stall of node A (doc/notes/drawn-cell-write-time.md). The read bitline carries about 0.85 fF of extracted wiring from every cell on top of the array's estimated 8 fF, which slows the read and the precharge at tt by 60 % to 70 %.
 
 ## Use
 
