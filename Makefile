@@ -12,17 +12,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(foreach cell,tolrow_bitcell tolrow_foot tolrow_row,build/layout/$(cell).mag) build/layout/tolrow_row.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist generated typ mc devices crossings test signoff clean
+.PHONY: all build netlist layout picture pex generated typ mc devices crossings test signoff clean
 all: build
 
-build: netlist cosim
+build: netlist cosim layout
 
 include mk/cosim.mk
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/tolrow_row_lvs.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@$(call need,xschem,the leaf cells are netlisted from their schematics)
@@ -32,12 +35,39 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: no subcircuit in $@" >&2; rm -f $@; exit 1; }
 
+# the row for LVS: the netlisted leaf cells ahead of the hand-written row
+build/netlist/tolrow_row_lvs.spice: build/netlist/tolrow_bitcell.spice build/netlist/tolrow_foot.spice spice/tolrow_row.spice
+	cat $^ > $@
+
+layout: $(LAYOUTS)
+
+# one run of the script draws and saves all three cells
+$(LAYOUTS) &: layout/tolrow_row.tcl
+	@$(call need,magic,the row is drawn in Magic)
+	@test -f $(MAGICRC) || { echo "error: no Magic rc file under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
+	@grep '^drc ' build/layout/magic.log
+
+picture: doc/tolrow_row.png
+
+doc/tolrow_row.png: layout/render.py build/layout/tolrow_row.gds
+	@$(KLAYOUT_PYTHON) -c 'import klayout.lay' 2>/dev/null || { echo "error: no klayout module for $(KLAYOUT_PYTHON)" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/tolrow_row.gds $@
+
+# the drawn row signed off alone, then the write and read benches on the extracted bitcell and foot
+pex: build
+	@$(call need,signoff,it checks and extracts the drawn row)
+	signoff run signoff/tolrow_row.toml -j 2
+	signoff sim $(CONFIG) write read --corner tt -j 2 --out build/sim_pex
+
 # regenerates the committed netlists and bench vectors from their scripts
 generated:
 	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/macro_vectors.py
 	$(PYTHON) benches/leak_deck.py
 	$(PYTHON) benches/write_deck.py
+	$(PYTHON) benches/row_write_deck.py
 
 typ: build
 	@$(call need,signoff,it runs the benches)
