@@ -22,7 +22,7 @@ module tolrow_seq (
     output logic        SBY
 );
 
-  logic write_served;
+  logic write_open;
   logic read_served;
   logic read_collided;
   logic write_go;
@@ -50,11 +50,9 @@ module tolrow_seq (
   // write port
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      write_served <= 1'b0;
-      WROW         <= 4'd0;
-      WDATA        <= 16'd0;
+      WROW  <= 4'd0;
+      WDATA <= 16'd0;
     end else begin
-      write_served <= write_go;
       if (write_go) begin
         WROW  <= WA;
         WDATA <= WD;
@@ -81,8 +79,19 @@ module tolrow_seq (
     end
   end
 
+  // write clock gate
+  // The enable is latched while CLK is low, so it is steady when CLK rises and
+  // WPH is a clean phase A pulse. A plain AND with the registered enable would
+  // pass a short pulse after the last write, while that enable falls.
+  always_latch begin
+    if (!RST_N)
+      write_open <= 1'b0;
+    else if (!CLK)
+      write_open <= write_go;
+  end
+
   // phases
-  assign WPH   = write_served & ~CLK;
+  assign WPH   = write_open & CLK;
   assign RPH   = read_served & ~CLK;
   assign PRE_B = ~CLK | SBY;
 
