@@ -79,10 +79,11 @@ def inputs(data, address, writes):
         lines += source(f"va{index} AS{index}", pwl([level((row >> index) & 1) for row in address]))
         lines.append(f"ra{index} AS{index} A{index} 1k")
 
-    # WPH rises 100 ps after the falling clock edge of a write cycle and falls 100 ps after the next rising edge
+    # WPH rises 50 ps after the rising edge of a write cycle and falls 50 ps after the falling edge. It leads the
+    # address and data, because the sequencer makes it with one gate from CLK and them with flip-flops.
     points = ["0 0"]
     for cycle in writes:
-        rise, fall = PERIOD * cycle + PERIOD / 2 + 0.1, PERIOD * (cycle + 1) + 0.1
+        rise, fall = PERIOD * cycle + 0.05, PERIOD * cycle + PERIOD / 2 + 0.05
         points.append(f"{rise:g}n 0 {rise + 0.1:g}n {{vdd}} {fall:g}n {{vdd}} {fall + 0.1:g}n 0")
     lines += source("vwph WPHS", points)
     lines += [
@@ -155,6 +156,40 @@ def preamble(title):
     return [f"* {title}", STAMP, ".include $ROOT/spice/tolrow_row.spice", "", "vdd VDD 0 {vdd}", "vss VSS 0 0", ""]
 
 
+def predecode(row):
+    """Predecode outputs of the decoder that are low for a row: DL_B from A[1:0] and DH_B from A[3:2]."""
+    return {f"xdec.dl_b[{row & 3}]", f"xdec.dh_b[{row >> 2}]"}
+
+
+def start_margin(data, address, writes):
+    """Time from the last settling of the predecode outputs and of the falling 0 bitlines to the start of the write."""
+    lines = ["* each write opens (WEN or AST, whichever rises first) after its predecode outputs and 0 bitlines settle",
+             "let start_margin = 1"]
+    for cycle in writes:
+        edge = PERIOD * cycle
+        settling = [(node, "lo", "fall") for node in sorted(predecode(address[cycle]) - predecode(address[cycle - 1]))]
+        settling += [(node, "hi", "rise") for node in sorted(predecode(address[cycle - 1]) - predecode(address[cycle]))]
+        settling += [(f"wbl{bit}", "lo", "fall") for bit in BITS if data[cycle - 1][bit] and not data[cycle][bit]]
+        if not settling:
+            continue
+        lines += [
+            f"meas tran wen_rise when v(WEN)=$&half rise=1 from={edge}n to={edge + PERIOD // 2}n",
+            f"meas tran ast_rise when v(AST)=$&half rise=1 from={edge}n to={edge + PERIOD // 2}n",
+            "let opened = wen_rise",
+            "if ast_rise < opened",
+            "  let opened = ast_rise",
+            "end",
+        ]
+        for node, level, direction in settling:
+            lines += [
+                f"meas tran settled when v({node})=$&{level} {direction}=1 from={edge}n to={edge + PERIOD}n",
+                "if opened - settled < start_margin",
+                "  let start_margin = opened - settled",
+                "end",
+            ]
+    return lines
+
+
 def write_deck():
     data = [ALL_ZEROS] + [word for _, word in WORDS] + [WORDS[-1][1]]
     address = [8] + [ROW] * (len(WORDS) + 1)
@@ -163,6 +198,8 @@ def write_deck():
     lines += inputs(data, address, range(1, len(WORDS) + 1))
     lines += [""] + circuit(f"WWL{ROW}", ALL_ZEROS)
     saves = [f"v(WWL{ROW})", "v(AST)", "v(VLW)", "v(xrow.vl1)"] + [f"v(xrow.xbit{bit}.a)" for bit in BITS]
+    saves += ["v(WEN)"] + [f"v(WBL{bit})" for bit in BITS]
+    saves += [f"v(xdec.{group}_b[{index}])" for group in ("dl", "dh") for index in range(4)]
     lines += ["", ".csparam vsup={vdd}"] + wrap(".save", saves)
     lines += [".options klu", f".tran 100p {stop}n", "", ".control", "run"]
     lines += [
@@ -174,6 +211,8 @@ def write_deck():
         "let worst = 0",
         "let width = 1",
         "let gap = 1",
+        "let spare = 1",
+        "let window = 0",
         "let vlw_top = 0",
         "",
         "* word written in each cycle and the word it replaces",
@@ -189,7 +228,7 @@ def write_deck():
         "foreach cycle " + " ".join(str(cycle) for cycle in range(1, len(WORDS) + 1)),
         "  let new = new{$cycle}",
         "  let old = old{$cycle}",
-        f"  let t_phase = ({PERIOD}*$cycle + {PERIOD // 2})*1n",
+        f"  let t_edge = {PERIOD}n*$cycle",
         f"  let t_next = {PERIOD}n*($cycle + 1)",
         "  let t_end = t_next - 50p",
         "  let t_late = t_next + 2n",
@@ -197,13 +236,17 @@ def write_deck():
         "  let t_up = -1",
         "  let t_fall = -1",
         "  let t_low = -1",
+        "  let t_drop = -1",
+        "  let t_open = -1",
         "  let t_close = -1",
-        f"  meas tran t_rise when v(WWL{ROW})=$&half rise=1 from=$&t_phase to=$&t_next",
-        f"  meas tran t_up when v(WWL{ROW})=$&hi rise=1 from=$&t_phase to=$&t_next",
-        f"  meas tran t_fall when v(WWL{ROW})=$&half fall=1 from=$&t_phase to=$&t_late",
-        f"  meas tran t_low when v(WWL{ROW})=$&lo fall=1 from=$&t_phase to=$&t_late",
-        "  meas tran t_close when v(AST)=$&half fall=1 from=$&t_phase to=$&t_next",
-        "  if (t_rise < 0) | (t_up < 0) | (t_fall < 0) | (t_low < 0) | (t_close < 0)",
+        f"  meas tran t_rise when v(WWL{ROW})=$&half rise=1 from=$&t_edge to=$&t_next",
+        f"  meas tran t_up when v(WWL{ROW})=$&hi rise=1 from=$&t_edge to=$&t_next",
+        f"  meas tran t_fall when v(WWL{ROW})=$&half fall=1 from=$&t_edge to=$&t_late",
+        f"  meas tran t_low when v(WWL{ROW})=$&lo fall=1 from=$&t_edge to=$&t_late",
+        f"  meas tran t_drop when v(WWL{ROW})=$&hi fall=1 from=$&t_edge to=$&t_late",
+        "  meas tran t_open when v(AST)=$&half rise=1 from=$&t_edge to=$&t_next",
+        "  meas tran t_close when v(AST)=$&half fall=1 from=$&t_edge to=$&t_next",
+        "  if (t_rise < 0) | (t_up < 0) | (t_fall < 0) | (t_low < 0) | (t_drop < 0) | (t_open < 0) | (t_close < 0)",
         "    echo \"error: no write pulse in cycle $cycle\"",
         "    let pulse_fails = pulse_fails + 1",
         "    let fails = fails + 1",
@@ -214,7 +257,11 @@ def write_deck():
         "    if t_next - t_low < gap",
         "      let gap = t_next - t_low",
         "    end",
-        "    meas tran vlw_peak max v(VLW) from=$&t_phase to=$&t_next",
+        "    if t_close - t_rise > window",
+        "      let window = t_close - t_rise",
+        "    end",
+        "    let last_flip = 0",
+        "    meas tran vlw_peak max v(VLW) from=$&t_edge to=$&t_next",
         "    if vlw_peak > vlw_top",
         "      let vlw_top = vlw_peak",
         "    end",
@@ -241,6 +288,9 @@ def write_deck():
         "        if flip < 0",
         "          let fails = fails + 1",
         "        else",
+        "          if flip > last_flip",
+        "            let last_flip = flip",
+        "          end",
         "          if flip - t_rise > worst",
         "            let worst = flip - t_rise",
         "            set slowest = \"cycle $cycle bit $bit\"",
@@ -248,15 +298,24 @@ def write_deck():
         "        end",
         "      end",
         "    end",
+        "",
+        "    * wordline still fully high once the last cell of the word has flipped",
+        "    if (last_flip > 0) & (t_drop - last_flip < spare)",
+        "      let spare = t_drop - last_flip",
+        "    end",
         "  end",
         "end",
         "",
-        "* phase A of the all-zeros cycle that follows one 0, and of the cycle after it",
+        "* the all-zeros cycle that follows one 0 up to its assist window, and phase A of the idle cycle after it",
     ]
+    rest_start = PERIOD * REST_CYCLES[0]
+    lines.append(f"meas tran rest_open when v(AST)=$&half rise=1 from={rest_start}n to={rest_start + PERIOD // 2}n")
     for name, node in (("vlw", "v(VLW)"), ("vl1", "v(xrow.vl1)")):
         for suffix, cycle in zip("ab", REST_CYCLES):
             start = PERIOD * cycle
-            lines.append(f"meas tran {name}_{suffix} max {node} from={start}n to={start + PERIOD // 2}n")
+            stop_at = "$&rest_open" if cycle == REST_CYCLES[0] else f"{start + PERIOD // 2}n"
+            lines.append(f"meas tran {name}_{suffix} max {node} from={start}n to={stop_at}")
+    lines += [""] + start_margin(data, address, range(1, len(WORDS) + 1))
     lines += [
         "",
         "echo \"write_failures = $&fails\"",
@@ -264,6 +323,8 @@ def write_deck():
         "  let t_write = 1e9*worst",
         "  echo \"t_write_ns = $&t_write\"",
         "  echo \"slowest write: $slowest\"",
+        "  let wwl_spare = 1e9*spare",
+        "  echo \"wwl_spare_ns = $&wwl_spare\"",
         "end",
         "if pulse_fails = 0",
         "  let vlw_min = 1e3*vlw_low",
@@ -274,7 +335,11 @@ def write_deck():
         "  echo \"vlw_max_mv = $&vlw_max\"",
         "  echo \"wwl_width_ns = $&wwl_width\"",
         "  echo \"wwl_gap_ns = $&wwl_gap\"",
+        "  let ast_window = 1e9*window",
+        "  echo \"ast_window_ns = $&ast_window\"",
         "end",
+        "let write_start = 1e9*start_margin",
+        "echo \"start_margin_ns = $&write_start\"",
         "let vlw_rest = 1e3*max(vlw_a, vlw_b)",
         "let vl1_rest = 1e3*max(vl1_a, vl1_b)",
         "echo \"vlw_rest_mv = $&vlw_rest\"",
