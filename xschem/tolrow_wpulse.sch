@@ -315,37 +315,37 @@ C {lab_pin.sym} 980 2400 0 0 {name=l200 lab=GOB}
 C {lab_pin.sym} 1020 2430 0 0 {name=l201 lab=VSS}
 C {lab_pin.sym} 1020 2400 0 0 {name=l202 lab=VSS}
 T {drives the chain and two NAND3 gates} 1060 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=PC1 L=1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=PC1 L=1.1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 1480 2400 0 0 {name=l204 lab=GO}
 C {lab_pin.sym} 1520 2430 0 0 {name=l205 lab=C1}
 C {lab_pin.sym} 1520 2400 0 0 {name=l206 lab=VDD}
 T {long channel, sets the pulse width} 1560 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=NC1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=NC1 L=1.1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l207 lab=C1}
 C {lab_pin.sym} -20 2600 0 0 {name=l208 lab=GO}
 C {lab_pin.sym} 20 2630 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 20 2600 0 0 {name=l210 lab=VSS}
 T {long channel, sets the pulse width} 60 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2600 0 0 {name=PC2 L=1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2600 0 0 {name=PC2 L=1.1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 480 2600 0 0 {name=l212 lab=C1}
 C {lab_pin.sym} 520 2630 0 0 {name=l213 lab=C2}
 C {lab_pin.sym} 520 2600 0 0 {name=l214 lab=VDD}
 T {long channel, sets the pulse width} 560 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2600 0 0 {name=NC2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2600 0 0 {name=NC2 L=1.1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2570 0 0 {name=l215 lab=C2}
 C {lab_pin.sym} 980 2600 0 0 {name=l216 lab=C1}
 C {lab_pin.sym} 1020 2630 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 1020 2600 0 0 {name=l218 lab=VSS}
 T {long channel, sets the pulse width} 1060 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2600 0 0 {name=PC3 L=1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2600 0 0 {name=PC3 L=1.1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 1480 2600 0 0 {name=l220 lab=C2}
 C {lab_pin.sym} 1520 2630 0 0 {name=l221 lab=C3}
 C {lab_pin.sym} 1520 2600 0 0 {name=l222 lab=VDD}
 T {long channel, sets the pulse width} 1560 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=NC3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=NC3 L=1.1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l223 lab=C3}
 C {lab_pin.sym} -20 2800 0 0 {name=l224 lab=C2}
 C {lab_pin.sym} 20 2830 0 0 {name=l225 lab=VSS}
@@ -381,12 +381,12 @@ C {lab_pin.sym} 480 3000 0 0 {name=l244 lab=GO}
 C {lab_pin.sym} 520 3030 0 0 {name=l245 lab=WENB}
 C {lab_pin.sym} 520 3000 0 0 {name=l246 lab=VDD}
 T {drives the WEN inverter} 560 2960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=PW2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=PW2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2970 0 0 {name=l247 lab=VDD}
 C {lab_pin.sym} 980 3000 0 0 {name=l248 lab=C5}
 C {lab_pin.sym} 1020 3030 0 0 {name=l249 lab=WENB}
 C {lab_pin.sym} 1020 3000 0 0 {name=l250 lab=VDD}
-T {off in standby, so L=0.5} 1060 2960 0 0 0.2 0.2 {}
+T {ends the pulse; drain high in standby, so no leak} 1060 2960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=PW3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2970 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 1480 3000 0 0 {name=l252 lab=SBYB}
@@ -429,12 +429,12 @@ C {lab_pin.sym} 480 3400 0 0 {name=l276 lab=GO}
 C {lab_pin.sym} 520 3430 0 0 {name=l277 lab=ASTI}
 C {lab_pin.sym} 520 3400 0 0 {name=l278 lab=VDD}
 T {drives the AST inverter} 560 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3400 0 0 {name=PA2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3400 0 0 {name=PA2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 3370 0 0 {name=l279 lab=VDD}
 C {lab_pin.sym} 980 3400 0 0 {name=l280 lab=C3}
 C {lab_pin.sym} 1020 3430 0 0 {name=l281 lab=ASTI}
 C {lab_pin.sym} 1020 3400 0 0 {name=l282 lab=VDD}
-T {off in standby, so L=0.5} 1060 3360 0 0 0.2 0.2 {}
+T {ends the window; drain high in standby, so no leak} 1060 3360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 3400 0 0 {name=PA3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 3370 0 0 {name=l283 lab=VDD}
 C {lab_pin.sym} 1480 3400 0 0 {name=l284 lab=SBYB}
