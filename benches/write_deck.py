@@ -383,7 +383,8 @@ def margin_deck():
     one = f"v(xrow.xbit{BIT}.a)"
     zero = f"v(xrow.xbit{ZERO_BIT}.a)"
     restore = [int(bit == ZERO_BIT) for bit in BITS]
-    check = PERIOD - 0.05
+    # WPH falls at 5.05 ns and the pulse has ended by about 6.5 ns at the slow corners, so each trial stops at 8 ns
+    stop = PERIOD / 2 + 3
     lines = preamble("write margin of one row, wordline level found by bisection under a 16-row bitline load")
     lines += [
         "* wordline rail, set for each trial below the supply, or above it where a cell does not write at VDD",
@@ -414,8 +415,8 @@ def margin_deck():
         "* every transient. A cell that writes at a level has written at every higher one.",
         "let half = 0.5*vsup",
         "set half = \"$&half\"",
-        f"set t_check = {check:g}n",
-        f"set t_stop = {PERIOD}n",
+        f"set t_check = {stop - 0.05:g}n",
+        f"set t_stop = {stop:g}n",
         "",
         f"* the 1 into bit {BIT}",
     ]
