@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=A[3:0]}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=PH}
+C {ipin.sym} -400 -430 0 0 {name=p7 lab=SBY}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=SEL[15:0]}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=WL[15:0]}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=VDD}
@@ -131,7 +132,7 @@ C {lab_pin.sym} 1520 830 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1520 800 0 0 {name=l80 lab=VSS}
 T {fanout of about four into the last stage} 1560 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=PD2[15:0] L=0.15 W=3 nf=2 mult=1 ad=0.435 pd=3.58 as=0.87 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 20 970 0 0 {name=l81 lab=VWL}
 C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=WL_B[15:0]}
 C {lab_pin.sym} 20 1030 0 0 {name=l83 lab=WL[15:0]}
 C {lab_pin.sym} 20 1000 0 0 {name=l84 lab=VDD}
@@ -142,3 +143,9 @@ C {lab_pin.sym} 480 1000 0 0 {name=l86 lab=WL_B[15:0]}
 C {lab_pin.sym} 520 1030 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 520 1000 0 0 {name=l88 lab=VSS}
 T {holds unselected wordlines low} 560 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=PW L=0.5 W=24 nf=8 mult=1 ad=1.74 pd=14.32 as=2.32 ps=18.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 980 1000 0 0 {name=l90 lab=SBY}
+C {lab_pin.sym} 1020 1030 0 0 {name=l91 lab=VWL}
+C {lab_pin.sym} 1020 1000 0 0 {name=l92 lab=VDD}
+T {header} 1060 960 0 0 0.2 0.2 {}
