@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out benches/leak.sp, the standby leakage bench of the 16 by 16 array."""
+"""Types out benches/leak.sp, the standby leakage bench of the 16 by 16 array and the macro."""
 
 from pathlib import Path
 
@@ -12,6 +12,11 @@ PATTERNS = [("ones", 1, 1), ("zeros", 0, 0), ("checker", 1, 0)]
 
 # cells whose data is checked at the end: both diagonals
 CHECKED = sorted({(row, row) for row in ROWS} | {(row, 15 - row) for row in ROWS})
+
+# the last write row, read row and written word before standby
+LAST_WRITE_ROW = 5
+LAST_READ_ROW = 10
+LAST_WORD = 0xAAAA
 
 # grounded until SWITCH, then standby until STOP (seconds)
 SWITCH = 20e-6
@@ -32,23 +37,42 @@ def copy(pattern):
     tag = name[0].upper()
     lines = [f"* {name}", f"vdda_{name} VDDA_{tag} 0 {{vdd}}"]
 
-    lines += ["", "* array controls through 1 kOhm, SBY rising into standby"]
+    lines += ["", "* array SBY through 1 kOhm, rising into standby"]
     lines += [f"vsby_{name} SBYS_{tag} 0 pwl(0 0 {SWITCH:g} 0 {SWITCH + 100e-12:g} {{vdd}})",
               f"rsby_{name} SBYS_{tag} SBY_{tag} 1k"]
-    for net in ("SEL", "WWL", "RWL"):
-        lines += [f"r{net.lower()}{row}_{name} {net}{row}_{tag} 0 1k" for row in ROWS]
 
-    lines += ["", "* column parking and the VLW rail, in standby throughout"]
-    lines += [f"rcol_{name} HIGH SBYC_{tag} 1k", f"rpre_{name} HIGH PRE_{tag} 1k",
-              f"rwph_{name} WPH_{tag} 0 1k", f"rdata_{name} DATA_{tag} 0 1k",
-              f"csbyc_{name} SBYC_{tag} 0 12f", f"cpre_{name} PRE_{tag} 0 6f"]
-    lines += [f"xwpulse_{name} WPH_{tag} SBYC_{tag} WEN_{tag} AST_{tag} VLW_{tag} VDDC 0 tolrow_wpulse",
-              f"cwen_{name} WEN_{tag} 0 10f", f"cast_{name} AST_{tag} 0 6f", f"cvlw_{name} VLW_{tag} 0 6f"]
-    lines += [f"xwdrv{bit}_{name} DATA_{tag} AST_{tag} SBYC_{tag} VLW_{tag} WBLD{bit}_{tag} VDDC 0 tolrow_wdrv"
+    lines += ["", "* periphery in standby throughout, on supplies of its own: the pulse generator on VDDW,",
+              "* everything else on VDDP; inputs through 1 kOhm, row and data inputs holding the last word"]
+    lines += [f"vddp_{name} VDDP_{tag} 0 {{vdd}}", f"vddw_{name} VDDW_{tag} 0 {{vdd}}"]
+    held = [("SBY", 1, "high"), ("PRE_B", 1, "high"), ("WPH", 0, "low"), ("RPH", 0, "low")]
+    held += [(f"WROW{i}", (LAST_WRITE_ROW >> i) & 1, None) for i in range(4)]
+    held += [(f"RROW{i}", (LAST_READ_ROW >> i) & 1, None) for i in range(4)]
+    held += [(f"WDATA{bit}", (LAST_WORD >> bit) & 1, None) for bit in BITS]
+    for net, value, state in held:
+        pin, out = f"PIN_{net}_{tag}", f"{net}_I_{tag}"
+        lines.append(f"rin_{net.lower()}_{name} {'HIGH' if value else '0'} {pin} 1k")
+        if state:
+            lines.append(f"xin_{net.lower()}_{name} {pin} {out} VDDP_{tag} 0 tolrow_inbuf_{state}")
+        else:
+            lines.append(f"xin_{net.lower()}_{name} {pin} SBY_I_{tag} {out} VDDP_{tag} 0 tolrow_inbuf")
+
+    wrow = " ".join(f"WROW{i}_I_{tag}" for i in reversed(range(4)))
+    rrow = " ".join(f"RROW{i}_I_{tag}" for i in reversed(range(4)))
+    lines += [f"xwdec_{name} {wrow} WEN_{tag} SBY_I_{tag}",
+              f"+ {bus('SEL', reversed(ROWS), tag)}",
+              f"+ {bus('WWL', reversed(ROWS), tag)} VDDP_{tag} 0 tolrow_rowdec",
+              f"xrdec_{name} {rrow} RPH_I_{tag} SBY_I_{tag}",
+              f"+ {bus('RSEL', reversed(ROWS), tag)}",
+              f"+ {bus('RWL', reversed(ROWS), tag)} VDDP_{tag} 0 tolrow_rowdec"]
+    lines += [f"xwpulse_{name} WPH_I_{tag} SBY_I_{tag} WEN_{tag} AST_{tag} VLW_{tag} VDDW_{tag} 0 tolrow_wpulse"]
+    lines += [f"xwdrv{bit}_{name} WDATA{bit}_I_{tag} AST_{tag} SBY_I_{tag} VLW_{tag} WBLD{bit}_{tag} VDDP_{tag} 0 tolrow_wdrv"
               for bit in BITS]
-    lines += [f"xsense{bit}_{name} PRE_{tag} SBYC_{tag} RBL{bit}_{tag} SO{bit}_{tag} VDDC 0 tolrow_rsense"
+    lines += [f"xsense{bit}_{name} PRE_B_I_{tag} SBY_I_{tag} RBL{bit}_{tag} SO{bit}_{tag} VDDP_{tag} 0 tolrow_rsense"
               for bit in BITS]
     lines += [f"cso{bit}_{name} SO{bit}_{tag} 0 2f" for bit in BITS]
+    lines += ["* spines as in the macro",
+              f"cwen_{name} WEN_{tag} 0 10f", f"cast_{name} AST_{tag} 0 6f", f"cvlw_{name} VLW_{tag} 0 6f",
+              f"cpre_{name} PRE_B_I_{tag} 0 6f", f"csby_{name} SBY_I_{tag} 0 22f"]
 
     lines += ["", "* write bitline currents into the array"]
     lines += [f"vwbl{bit}_{name} WBLD{bit}_{tag} WBL{bit}_{tag} 0" for bit in BITS]
@@ -71,7 +95,7 @@ def copy(pattern):
 
 def saved(pattern):
     name = pattern[0]
-    vectors = [f"i(vdda_{name})"] + [f"i(vwbl{bit}_{name})" for bit in BITS]
+    vectors = [f"i(vdda_{name})", f"i(vddp_{name})", f"i(vddw_{name})"] + [f"i(vwbl{bit}_{name})" for bit in BITS]
     vectors += [f"v(x{name}.xrow{row}.xbit{bit}.a)" for row, bit in CHECKED]
     vectors += [f"v(x{name}.xrow0.vl1)"]
     return [f"save {' '.join(vectors[start:start + 6])}" for start in range(0, len(vectors), 6)]
@@ -90,17 +114,26 @@ def measures(pattern):
     lines += ["let wrong = 0"]
     lines += [f"let wrong = wrong + {' + '.join(wrong[start:start + 4])}" for start in range(0, len(wrong), 4)]
 
+    lines += [f"let macro = -i(vdda_{name}) - i(vddp_{name}) - i(vddw_{name})", f"let pulse = -i(vddw_{name})"]
     lines += [f"let {figure} = -1" for figure in ("grounded", "grounded_early", "standby", "standby_early",
-                                                  "feet", "lost")]
+                                                  "feet", "lost", "whole", "whole_early", "pulse_end")]
     lines += ["meas tran grounded find current at=$&grounded_at",
               "meas tran grounded_early find current at=$&grounded_early_at",
               "meas tran standby find current at=$&standby_at",
               "meas tran standby_early find current at=$&standby_early_at",
               f"meas tran feet find v(x{name}.xrow0.vl1) at=$&standby_at",
-              "meas tran lost find wrong at=$&standby_at"]
+              "meas tran lost find wrong at=$&standby_at",
+              "meas tran whole find macro at=$&standby_at",
+              "meas tran whole_early find macro at=$&standby_early_at",
+              "meas tran pulse_end find pulse at=$&standby_at"]
     lines += [
         "let flat = abs(standby - standby_early) lt 0.02 * standby & abs(grounded - grounded_early) lt 0.02 * grounded",
+        "let flat = flat & abs(whole - whole_early) lt 0.02 * whole",
         "let const.failed = const.failed + (lost ne 0) + (feet lt 0) + (grounded le 0) + (standby le 0) + (flat eq 0)",
+        "let const.failed = const.failed + (whole le 0) + (pulse_end le 0)",
+        f"let const.standby_macro_{name}_na = 1e9 * whole",
+        f"let const.standby_macro_na = max(const.standby_macro_na, const.standby_macro_{name}_na)",
+        "let const.standby_pulse_na = max(const.standby_pulse_na, 1e9 * pulse_end)",
         f"let const.standby_{name}_na = 1e9 * standby",
         f"let const.grounded_{name}_na = 1e9 * grounded",
         f"let const.ratio_{name} = standby / grounded",
@@ -116,9 +149,10 @@ def measures(pattern):
 
 def control():
     # results live in the constants plot, where they must exist before the first analysis
-    results = ["failed", "ratio", "standby_na", "grounded_na"]
+    results = ["failed", "ratio", "standby_na", "grounded_na", "standby_macro_na", "standby_pulse_na"]
     for name, _, _ in PATTERNS:
-        results += [f"standby_{name}_na", f"grounded_{name}_na", f"ratio_{name}", f"feet_{name}_mv"]
+        results += [f"standby_{name}_na", f"grounded_{name}_na", f"ratio_{name}", f"feet_{name}_mv",
+                    f"standby_macro_{name}_na"]
     lines = [".control"]
     lines += [f"let {result} = {-1 if result == 'ratio' else 0}" for result in results]
     lines += ["let high = 0.75 * supply", "let low = 0.25 * supply",
@@ -131,28 +165,30 @@ def control():
         lines += measures(pattern)
     lines += ["", "if const.failed eq 0"]
     for name, _, _ in PATTERNS:
-        for figure in (f"standby_{name}_na", f"grounded_{name}_na", f"ratio_{name}", f"feet_{name}_mv"):
+        for figure in (f"standby_{name}_na", f"grounded_{name}_na", f"ratio_{name}", f"feet_{name}_mv",
+                       f"standby_macro_{name}_na"):
             lines.append(f'  echo "{figure} = $&const.{figure}"')
     lines += ['  echo "standby_na = $&const.standby_na"', '  echo "grounded_na = $&const.grounded_na"',
-              '  echo "ratio = $&const.ratio"', "else",
+              '  echo "ratio = $&const.ratio"', '  echo "standby_macro_na = $&const.standby_macro_na"',
+              '  echo "standby_pulse_na = $&const.standby_pulse_na"', "else",
               '  echo "error: data lost, a current not positive or not settled"', "end", ".endc"]
     return lines
 
 
 def deck():
     lines = [
-        "* tolrow standby leakage of the 16 by 16 array against grounded feet",
+        "* tolrow standby leakage of the 16 by 16 array against grounded feet, and of the whole macro",
         "* generated by benches/leak_deck.py",
         ".include $ROOT/spice/tolrow_row.spice",
         ".include $ROOT/spice/tolrow_array.spice",
+        ".include $ROOT/spice/tolrow_macro.spice",
         "",
-        "* Counted: the current that each array (cells and foot controllers) draws at VDD",
-        "* potential, its VDD pin plus the 16 write bitlines parked at VDD. The write drivers,",
-        "* sense and pulse generator are on VDDC, which is not counted.",
-        "* Each array starts with grounded feet, then SBY rises and the feet charge from VSS on",
-        "* the row leakage. Both currents are read at the end of their interval, and each must",
-        "* have moved less than 2 % over the second half of it.",
-        "vddc VDDC 0 {vdd}",
+        "* The array figures count the current that each array (cells and foot controllers) draws at",
+        "* VDD potential, its VDD pin plus the 16 write bitlines parked at VDD. The macro figure adds",
+        "* the periphery supplies, which also feed those bitlines, so it is the sum of the three supplies.",
+        "* Each array starts with grounded feet, then its SBY rises and the feet charge from VSS on",
+        "* the row leakage. The periphery stays in standby throughout. Every current is read at the end",
+        "* of its interval, and each must have moved less than 2 % over the second half of it.",
         "vhigh HIGH 0 {vdd}",
         "",
     ]

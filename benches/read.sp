@@ -20,11 +20,11 @@ Xba1 ADR_IN VSS VSS VDD VDD A1 sky130_fd_sc_hd__buf_2
 Xba0 ADR_IN VSS VSS VDD VDD A0 sky130_fd_sc_hd__buf_2
 
 * the other 14 columns on PRE_B and SBY, gates from the sense sizes and 48 um of metal1
-cpre PRE_B VSS 26f
+cpre PRE_B VSS 66f
 csby SBY VSS 14f
 
 * read decoder, row 0 selected from the second cycle
-Xdec A3 A2 A1 A0 PH SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
+Xdec A3 A2 A1 A0 PH SBY SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
 + RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 VDD VSS tolrow_rowdec
 
 * row 0 with its own wordline load; column 0 reads a 0, column 1 a 1, the rest sit on precharged bitlines

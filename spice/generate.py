@@ -46,20 +46,41 @@ def array():
     return lines
 
 
-def inverter(name, gate, drain, wn, wp):
+def device(name, kind, drain, gate, source, width, length=0.15):
     # diffusion 0.29 um long each side of the gate
-    def device(kind, bulk, width):
-        area, perimeter = 0.29 * width, 2 * (width + 0.29)
-        return (f"x{kind}{name} {drain} {gate} {bulk} {bulk} sky130_fd_pr__{kind}fet_01v8 L=0.15 W={width:g}"
-                f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
-    return [device("p", "VDD", wp), device("n", "VSS", wn)]
+    bulk = "VDD" if kind == "p" else "VSS"
+    area, perimeter = 0.29 * width, 2 * (width + 0.29)
+    return (f"x{kind}{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}fet_01v8 L={length:g} W={width:g}"
+            f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
-def buffer(name, wn, wp, why):
+def inverter(name, gate, drain, wn, wp, lp=0.15):
+    return [device(name, "p", drain, gate, "VDD", wp, lp), device(name, "n", drain, gate, "VSS", wn)]
+
+
+def buffer(name, wn, wp, why, first=(0.84, 0.15), second=0.15, note=None):
     lines = [f".subckt {name} A Y VDD VSS"]
-    lines += inverter("1", "A", "M", 0.42, 0.84)
+    if note:
+        lines += [f"* {note}"]
+    lines += inverter("1", "A", "M", 0.42, *first)
     lines += [f"* {why}"]
-    lines += inverter("2", "M", "Y", wn, wp)
+    lines += inverter("2", "M", "Y", wn, wp, second)
+    lines += [f".ends {name}"]
+    return lines
+
+
+def parked_buffer(name, why):
+    lines = [
+        f".subckt {name} A SBY Y VDD VSS",
+        "* NOR with SBY, so that Y is parked high in standby; the SBY device is off across the full supply",
+        "* there when A is low, so it is 0.25 um long",
+        device("s", "p", "X", "SBY", "VDD", 2.52, 0.25),
+        device("1", "p", "M", "A", "X", 1.68),
+        device("1", "n", "M", "A", "VSS", 0.42),
+        device("s", "n", "M", "SBY", "VSS", 0.42),
+        f"* {why}",
+    ]
+    lines += inverter("2", "M", "Y", 0.84, 1.68)
     lines += [f".ends {name}"]
     return lines
 
@@ -68,25 +89,34 @@ def macro():
     inputs = ([f"WROW{i}" for i in reversed(range(4))] + [f"WDATA{i}" for i in reversed(BITS)] + ["WPH"]
               + [f"RROW{i}" for i in reversed(range(4))] + ["RPH", "PRE_B", "SBY"])
     outputs = [f"SO{i}" for i in reversed(BITS)]
-    control = {"WPH", "RPH", "PRE_B", "SBY"}
+    low = {"WPH", "RPH"}
+    high = {"PRE_B", "SBY"}
 
     lines = ["* tolrow_macro: array, both row decoders, write port and read sense behind input buffers", STAMP, ""]
-    lines += buffer("tolrow_inbuf", 0.84, 1.68, "one decoder predecode stage or one write driver, about 5 fF")
+    lines += parked_buffer("tolrow_inbuf", "one decoder predecode stage or one write driver, about 5 fF")
     lines += [""]
-    lines += buffer("tolrow_inbuf_wide", 2.52, 5.04, "a spine to 16 columns or the pulse generator, about 40 fF")
+    lines += buffer("tolrow_inbuf_low", 2.52, 7.56, "the pulse generator or 16 NOR3 inputs, about 40 fF", second=0.25,
+                    note="low in standby, so the output PMOS is 0.25 um long and wider")
+    lines += [""]
+    lines += buffer("tolrow_inbuf_high", 2.52, 5.04, "a spine to 16 columns, the parked buffers and the headers, about 60 fF",
+                    first=(1.26, 0.25), note="high in standby, so the first PMOS is 0.25 um long and wider")
     lines += ["", f".subckt tolrow_macro {' '.join(inputs)}", f"+ {' '.join(outputs)} VDD VSS", ""]
 
     lines += ["* input buffers on VDD, so that input charging is counted in the macro supply"]
     for net in inputs:
-        cell = "tolrow_inbuf_wide" if net in control else "tolrow_inbuf"
-        lines.append(f"xin_{net.lower()} {net} {net.lower()}_i VDD VSS {cell}")
+        if net in low:
+            lines.append(f"xin_{net.lower()} {net} {net.lower()}_i VDD VSS tolrow_inbuf_low")
+        elif net in high:
+            lines.append(f"xin_{net.lower()} {net} {net.lower()}_i VDD VSS tolrow_inbuf_high")
+        else:
+            lines.append(f"xin_{net.lower()} {net} sby_i {net.lower()}_i VDD VSS tolrow_inbuf")
 
     wrow = " ".join(f"wrow{i}_i" for i in reversed(range(4)))
     rrow = " ".join(f"rrow{i}_i" for i in reversed(range(4)))
     lines += [
         "",
         "* write port",
-        f"xwdec {wrow} WEN",
+        f"xwdec {wrow} WEN sby_i",
         f"+ {names('SEL', ROWS, reverse=True)}",
         f"+ {names('WWL', ROWS, reverse=True)} VDD VSS tolrow_rowdec",
         "xwpulse wph_i sby_i WEN AST VLW VDD VSS tolrow_wpulse",
@@ -96,7 +126,7 @@ def macro():
     lines += [
         "",
         "* read port; its row selects only load the decoder",
-        f"xrdec {rrow} rph_i",
+        f"xrdec {rrow} rph_i sby_i",
         f"+ {names('RSEL', ROWS, reverse=True)}",
         f"+ {names('RWL', ROWS, reverse=True)} VDD VSS tolrow_rowdec",
     ]
@@ -115,7 +145,8 @@ def macro():
         "cast AST VSS 6f",
         "cvlw VLW VSS 6f",
         "cpre pre_b_i VSS 6f",
-        "csby sby_i VSS 12f",
+        "* SBY also runs to the 24 parked input buffers and both decoder headers, about 100 um more",
+        "csby sby_i VSS 22f",
         ".ends tolrow_macro",
     ]
     return lines

@@ -17,12 +17,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=PZX}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {two in series} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=PZ2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=PZ2 L=0.25 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=PZX}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=SBY}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=ZERO}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VDD}
-T {two in series} 560 -40 0 0 0.2 0.2 {}
+T {two in series; off in standby, so 0.25 um long and wider to keep the ZERO edge} 560 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=NZ1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=ZERO}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=D}
@@ -59,12 +59,12 @@ C {lab_pin.sym} 1480 200 0 0 {name=l30 lab=AST}
 C {lab_pin.sym} 1520 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1520 200 0 0 {name=l32 lab=VSS}
 T {minimum} 1560 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=PG1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=PG1 L=0.25 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=ZEROB}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=PGX}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-T {two in series} 60 360 0 0 0.2 0.2 {}
+T {two in series; off in standby across the full supply, so 0.25 um long and wider} 60 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=PG2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l37 lab=PGX}
 C {lab_pin.sym} 480 400 0 0 {name=l38 lab=AST}
@@ -83,12 +83,12 @@ C {lab_pin.sym} 1480 400 0 0 {name=l46 lab=AST}
 C {lab_pin.sym} 1520 430 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 400 0 0 {name=l48 lab=VSS}
 T {minimum} 1560 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=PL1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=PL1 L=0.25 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=ZEROB}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=PLX}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VDD}
-T {two in series} 60 560 0 0 0.2 0.2 {}
+T {two in series; off in standby, so 0.25 um long and wider} 60 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=PL2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l53 lab=PLX}
 C {lab_pin.sym} 480 600 0 0 {name=l54 lab=ASTB}
