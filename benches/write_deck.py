@@ -99,7 +99,7 @@ def circuit(wordline, start, lumped=False):
     """Write port, the row under test on 'wordline' and 15 rows of load."""
     lines = [
         "xpulse WPH SBY WEN AST VLW VDD VSS tolrow_wpulse",
-        "xdec A3 A2 A1 A0 WEN",
+        "xdec A3 A2 A1 A0 WEN SBY",
         "+ " + " ".join(f"SEL{row}" for row in reversed(range(16))),
         "+ " + " ".join(f"WWL{row}" for row in reversed(range(16))) + " VDD VSS tolrow_rowdec",
     ]
