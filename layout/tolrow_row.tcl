@@ -75,7 +75,8 @@ proc bitcell {} {
     rect pdiff 2.875 0.50 [expr {$w + 0.125}] 0.92
     rect nsubdiff 1.80 0.50 2.21 0.92
     rect poly 0.14 0.37 1.14 1.05
-    rect poly 3.14 0.37 3.64 1.05
+    # P11 at L = 0.3 um, centred between its contacts
+    rect poly 3.24 0.37 3.54 1.05
     cut pdc 0 0.71
     cut pdc 1.28 0.71
     cut nsc 2.005 0.71
