@@ -18,7 +18,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist layout picture pex generated typ mc devices crossings test signoff clean
+.PHONY: all build netlist layout picture pex generated typ mc devices crossings wmargin-supply test signoff clean
 all: build
 
 build: netlist cosim layout
@@ -104,6 +104,20 @@ crossings: build
 	  signoff sim $(CONFIG) read write hold --samples 2 -j $(JOBS) --corner $$crossing \
 	    --out build/crossings/$$corner > build/crossings_$$corner.log 2>&1 || status=1; \
 	  grep -E '^row|error' build/crossings_$$corner.log; \
+	done; \
+	exit $$status
+
+# write margin against supply at the slow-NMOS corners, outside sign-off
+SUPPLY_CORNERS ?= ss_cold fs_cold
+wmargin-supply: build
+	@$(call need,signoff,it runs the benches)
+	@status=0; \
+	for corner in $(SUPPLY_CORNERS); do \
+	  for vdd in 1.7 1.8 1.95; do \
+	    signoff sim $(CONFIG) wmargin --samples 50 -j $(JOBS) --corner $$corner --at vdd=$$vdd \
+	      --out build/supply/$$corner-$$vdd > build/supply_$$corner-$$vdd.log 2>&1 || status=1; \
+	    grep -E '^row wmargin_(mean|sigma)_'$$corner'|error' build/supply_$$corner-$$vdd.log; \
+	  done; \
 	done; \
 	exit $$status
 
