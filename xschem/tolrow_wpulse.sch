@@ -351,25 +351,25 @@ C {lab_pin.sym} -20 2800 0 0 {name=l224 lab=C2}
 C {lab_pin.sym} 20 2830 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 20 2800 0 0 {name=l226 lab=VSS}
 T {long channel, sets the pulse width} 60 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2800 0 0 {name=PC4 L=1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2800 0 0 {name=PC4 L=1.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2770 0 0 {name=l227 lab=VDD}
 C {lab_pin.sym} 480 2800 0 0 {name=l228 lab=C3}
 C {lab_pin.sym} 520 2830 0 0 {name=l229 lab=C4}
 C {lab_pin.sym} 520 2800 0 0 {name=l230 lab=VDD}
 T {long channel, sets the pulse width} 560 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2800 0 0 {name=NC4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2800 0 0 {name=NC4 L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2770 0 0 {name=l231 lab=C4}
 C {lab_pin.sym} 980 2800 0 0 {name=l232 lab=C3}
 C {lab_pin.sym} 1020 2830 0 0 {name=l233 lab=VSS}
 C {lab_pin.sym} 1020 2800 0 0 {name=l234 lab=VSS}
 T {long channel, sets the pulse width} 1060 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2800 0 0 {name=PC5 L=1 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2800 0 0 {name=PC5 L=1.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2770 0 0 {name=l235 lab=VDD}
 C {lab_pin.sym} 1480 2800 0 0 {name=l236 lab=C4}
 C {lab_pin.sym} 1520 2830 0 0 {name=l237 lab=C5}
 C {lab_pin.sym} 1520 2800 0 0 {name=l238 lab=VDD}
 T {long channel, sets the pulse width} 1560 2760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=NC5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=NC5 L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l239 lab=C5}
 C {lab_pin.sym} -20 3000 0 0 {name=l240 lab=C4}
 C {lab_pin.sym} 20 3030 0 0 {name=l241 lab=VSS}

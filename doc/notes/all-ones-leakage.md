@@ -30,3 +30,11 @@ None of the foot-only changes reaches 0.5, and the wider VL2 switch that the wri
 ## Drawn cell
 
 Junction area on the feet decides this pattern, so the drawn cell shares its diffusions on the feet with its neighbours along the word and joins M13 and M11 at node A in one diffusion. The ratio of each pattern on the extracted cells is given below. No further attempt is spent on this row.
+
+| Pattern | Standby | Grounded feet | Ratio | Feet in standby |
+|---|---|---|---|---|
+| All ones | 2.14 nA | 3.17 nA | 0.676 | 61 mV |
+| All zeros | 14.6 nA | 94.9 nA | 0.154 | 275 mV |
+| Checkerboard | 8.94 nA | 49.1 nA | 0.182 | 245 mV |
+
+These come from the leak bench at ff_cold, 85 C, 1.95 V on the extracted bitcell and foot controller (`signoff run signoff/tolrow.toml`, bench leak). Each bench instance of the bitcell is the lone drawn cell, whose sources on the feet are not shared with a neighbour, so the bench counts somewhat more junction on the feet than the drawn row has. The all-ones ratio stays over 0.5 and the row stays open.
