@@ -18,7 +18,7 @@ EDGE = 0.2
 # bitlines have settled well before the wordline rises.
 DATA = {"ZERO": 0.33, "GN": 0.57}
 WINDOW = {"GN": (2.04, 4.23), "GL": (2.12, 4.29)}
-PHASE = (1.85, 5.46)
+PHASE = (1.85, 6.36)
 ASSIST = (2.03, 4.47)
 
 

@@ -107,3 +107,68 @@ The plan was reviewed against the specification before design work began, and ag
      - serious
      - Each hold sample ramps the noise against a stored 0 and a stored 1, each with its upsetting polarity, and reports the smaller margin.
      - hold bench, figures ``margin_zero_mv`` and ``margin_one_mv``
+
+Review of the first build
+-------------------------
+
+The whole macro on its schematics was reviewed again after it wrote and read at every corner. The findings below hold for the project. Each names the case that failed in that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Write of a 1 at 1.6 V and -40 C with slow NMOS. The write margin was 31 mV mean and 12 mV sigma at ss_cold, and 3 of 50 fs_cold samples were not written even at the full wordline. Node A stops near V(WWL) - Vt(M13), where M12 conducts well under 1 uA.
+     - serious
+     - None within the cell's sizes. The write-margin rows at ss_cold and fs_cold are out of reach, with four recorded attempts in the locked limits. Each wmargin sample now has a figure, negative where the bench's wordline source must rise above the supply, and the lowest supply for a 4 sigma margin is recorded in doc/notes/write-inequality.md.
+     - wmargin at every corner; ``make wmargin-supply`` at 1.7 V, 1.8 V and 1.95 V on ss_cold and fs_cold; signoff/pending
+   * - R2
+     - Standby ratio with every cell holding a 1, 0.686. Long ground switches and a weaker diode raise the feet by only a few millivolts, because the reverse junctions on the feet, mostly the sixteen 3 um M12 sources, sink about as much as the cells leak into them.
+     - serious
+     - The drawn cell shares its diffusions on the feet along the word. The ratio is measured on the extracted cells and stays open (doc/notes/all-ones-leakage.md).
+     - leak on the extracted bitcell and foot controller, all three patterns; signoff/pending
+   * - R3
+     - Write pulse from the falling edge. At ss_cold it ended 0.75 ns before the next edge, and no width met both the 1 ns gap and the write of a 1. At ss, 1.6 V, 85 C the chain is slower and the gap was 0.43 ns.
+     - serious
+     - WPH rises in phase A, and tolrow_wpulse releases WEN and AST only after a predecode replica and a dummy write column have settled. The gap is now over 3 ns at every corner and at ss, 1.6 V, 85 C.
+     - write rows ``write_pulse_gap``, ``write_pulse_gap_ss_hot``, ``write_pulse_width`` and ``write_start_margin``; macro bench, row 7 then row 8
+   * - R4
+     - Standby at the macro's pins. The column periphery drew about 3.1 uA and the 32 wordline drivers about 4 uA at ff, 85 C, 1.95 V, against 12 nA to 92 nA for the array.
+     - serious
+     - Each row decoder's wordline drivers sit behind one long-channel header that is off in standby, the row and data inputs are parked, and every other PMOS that is off with its drain low in standby is long.
+     - leak bench, figure ``standby_macro_na`` and own row ``standby_macro``
+   * - R5
+     - Mirroring along the word with shared write-bitline contacts joins neighbouring bitlines, because neighbours along a word sit on different bitlines.
+     - serious
+     - Neighbours along the word share only VDD, VSS, VL1 and VL2. M13's bitline contact is whole at the cell's top edge.
+     - LVS of tolrow_row in signoff/tolrow_row.toml
+   * - R6
+     - A planted read-stack width slip trips no row, because the model is fitted to block simulations of the same netlist and the read is far inside its limit.
+     - moderate
+     - The model and its planted fault are not built yet.
+     - signoff/pending (``model``, ``fault_circuit_model``)
+   * - R7
+     - CI took 48 minutes, most of it in the write-margin bench at about 35 s a sample.
+     - moderate
+     - Each sample's wordline level is found by bisection within one run, and the planted faults aim at single-run benches.
+     - CI wall time in the README
+   * - R8
+     - The project's macro pattern did not exercise a row read in one cycle and written in the next, back-to-back collisions, a one-cycle standby request and STBY with a read pending at each edge.
+     - moderate
+     - benches/macro_vectors.py covers each of these.
+     - macro bench at every corner (row ``function``)
+   * - R9
+     - The write-margin bench stepped the wordline by 20 mV against a sigma of 11 mV to 12 mV, so the step set the spread.
+     - moderate
+     - Bisection over nine halvings to a resolution of 2 mV.
+     - wmargin at every corner
+   * - R10
+     - A WPH made as the registered write enable ANDed with CLK glitches at the rising edge after a write cycle, and the last row is written again.
+     - serious
+     - The write enable is latched while CLK is low, as in a clock-gating cell, and WPH is the latch ANDed with CLK.
+     - macro bench, a write to row 9 followed by a cycle that only reads row 9; the sequencer's own bench is not built yet (signoff/pending, ``seq``)

@@ -14,4 +14,4 @@ The five corners pair each process skew with one supply and temperature. Three o
 | Hold margin, mean of 2 | 60 mV | 427 mV | 388 mV | 447 mV |
 | Hold margin at 1.5 V, lowest of 2 | 0 mV | 394 mV | 383 mV (at 1.6 V) | 414 mV |
 
-Every row is met at the three points, so no block needed mending and no case was added as a row. The write time at ss, 1.6 V, 85 C (2.47 ns) is within 0.03 ns of its limit. There the self-timed write pulse is at its longest and still ends 3.69 ns before the next edge, because it now starts from the rising edge. The hot slow point stays as the own row write_pulse_gap_ss_hot. The wake, leakage, write-margin and macro benches were not run at the crossings.
+Every row is met at the three points, so no block needed mending and no case was added as a row. The write time at ss, 1.6 V, 85 C (2.47 ns) is within 0.03 ns of its limit. There the self-timed write pulse is at its longest and still ends 3.69 ns before the next edge, because it now starts from the rising edge. The hot slow point stays as the own row write_pulse_gap_ss_hot. The crossings were run before the last two stages of the write-pulse chain were lengthened, which moves the wordline's end about 0.9 ns later (doc/notes/write-pulse-spare.md); the write bench at ss, 1.6 V, 85 C then gave a gap of 3.15 ns. The wake, leakage, write-margin and macro benches were not run at the crossings.

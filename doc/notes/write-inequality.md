@@ -49,3 +49,20 @@ Vt(M13) with its body at the ceiling is some 0.93 V, while the gate stands only 
 The write margin is therefore a race, not a static limit. Node B holds about 10 fF (M11's long gate is half of it) and must fall from VDD to below the trip point of A through M12 while the wordline is high. At 1.56 uA that takes about 10 fF x 1 V / 1.56 uA = 6 ns, against a wordline pulse of 2 ns to 3 ns, and at the full wordline (11.7 uA) about 1 ns. The cell writes in one pulse only while M12's current at the ceiling stays above roughly 5 uA, and on the slope measured above that is 40 mV to 50 mV below the full wordline. This agrees with the mean margins that the bisection bench measures at these corners (20 mV to 45 mV).
 
 A mean minus 4 sigma of 100 mV would need M12 to carry the same current with its gate 150 mV lower, that is Vt(M12) and Vt(M13) together some 150 mV lower, or a pulse several times longer than the cycle leaves. Neither is available with the kit's nfet_01v8 at these corners within a 10 ns cycle, and a wider M12 or M13 moves the margin only by the logarithm of the width ratio (M13 and M12 at 4.0/0.15 gained 20 mV). The rows stay out of reach, with their measured figures.
+
+## Write margin against supply
+
+The wmargin bench was run with 50 samples at 1.7 V, 1.8 V and 1.95 V at both slow-NMOS corners (`make wmargin-supply JOBS=2`, that is `signoff sim signoff/tolrow.toml wmargin --samples 50 --corner CORNER --at vdd=V`, extracted bitcell and foot controller). The figures at 1.6 V come from the `signoff run` of signoff/tolrow.toml with the same cells, before the last two stages of the write-pulse chain were lengthened (doc/notes/write-pulse-spare.md), and the rest after.
+
+| Corner | Supply | Mean | Sigma | Mean - 4 sigma |
+|---|---|---|---|---|
+| ss_cold | 1.6 V | 33.8 mV | 12.0 mV | -14.1 mV |
+| ss_cold | 1.7 V | 147.5 mV | 11.7 mV | 100.6 mV |
+| ss_cold | 1.8 V | 235.0 mV | 11.5 mV | 188.9 mV |
+| ss_cold | 1.95 V | 360.8 mV | 11.3 mV | 315.6 mV |
+| fs_cold | 1.6 V | 17.8 mV | 11.8 mV | -29.4 mV |
+| fs_cold | 1.7 V | 127.4 mV | 11.8 mV | 80.1 mV |
+| fs_cold | 1.8 V | 214.2 mV | 11.7 mV | 167.5 mV |
+| fs_cold | 1.95 V | 341.5 mV | 11.5 mV | 295.7 mV |
+
+Of the supplies run, the lowest at which the mean minus 4 sigma reaches 100 mV is 1.7 V at ss_cold (with 0.6 mV to spare) and 1.8 V at fs_cold. Each 100 mV of supply adds 85 mV to 90 mV of mean margin, while the sigma stays near 11.5 mV.
