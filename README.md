@@ -129,7 +129,7 @@ A missing tool, or a VDD outside 1.5 V to 1.95 V, stops a target with an error.
 
 ## Operation
 
-Commands are registered at the rising edge of CLK. In the high half of the cycle (phase A) the read bitlines are precharged, and the write drivers put the new word on the write bitlines. In the low half (phase B) the read wordline is raised until the next rising edge, and tolrow_wpulse fires a self-timed write wordline pulse that ends at least 1 ns before the edge. During the first part of the write (the assist window AST) the selected row's VL1 and the write bitlines of the 0s sit on the VLW rail. After the window VLW returns to VSS and takes VL1 and the 0 bitlines with it.
+Commands are registered at the rising edge of CLK. In the high half of the cycle (phase A) the read bitlines are precharged, and the write drivers put the new word on the write bitlines. In a write cycle the sequencer raises WPH in phase A, from a write enable latched while CLK was low, so that WPH cannot glitch at the rising edge. tolrow_wpulse starts the self-timed write wordline pulse (WEN) and the assist window (AST) once a replica of the slowest predecode path and a dummy write column have settled, and ends the pulse at least 1 ns before the next rising edge. During the window the selected row's VL1 and the write bitlines of the 0s sit on the VLW rail. After the window VLW returns to VSS and takes VL1 and the 0 bitlines with it. In the low half (phase B) the read wordline is raised until the next rising edge.
 
 | Pin | Direction | Function |
 |---|---|---|
