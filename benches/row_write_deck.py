@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from write_deck import ONE_ONE, PERIOD, WORDS, wrap
+from write_deck import PERIOD, WORDS, level, stored_data, wrap, write_result
 
 HERE = Path(__file__).resolve().parent
 BITS = range(16)
@@ -20,10 +20,6 @@ DATA = {"ZERO": 0.33, "GN": 0.57}
 WINDOW = {"GN": (2.04, 4.23), "GL": (2.12, 4.29)}
 PHASE = (1.85, 6.36)
 ASSIST = (2.03, 4.47)
-
-
-def level(value):
-    return "{vdd}" if value else "0"
 
 
 def wave(name, node, levels):
@@ -153,13 +149,8 @@ def rows(start):
         "",
         "* stored data",
     ]
-    ic = [f"v(xrow.xbit{bit}.a)={level(start[bit])} v(xrow.xbit{bit}.b)={level(not start[bit])}" for bit in BITS]
-    for row in LOADS:
-        ic += [f"v(xload{row}.xbit{bit}.a)={level(not ONE_ONE[bit])} v(xload{row}.xbit{bit}.b)={level(ONE_ONE[bit])}"
-               for bit in BITS]
-    for first in range(0, len(ic), 4):
-        lines += wrap(".ic", ic[first:first + 4])
-    return lines
+    loads = [(f"xload{row}.xbit{bit}", bit) for row in LOADS for bit in BITS]
+    return lines + stored_data(start, loads, 4)
 
 
 def measures(data):
@@ -211,16 +202,7 @@ def measures(data):
                     "  end",
                     "end",
                 ]
-    lines += [
-        "",
-        "echo \"write_failures = $&fails\"",
-        "if fails = 0",
-        "  let t_write = 1e9*worst",
-        "  echo \"t_write_ns = $&t_write\"",
-        "  echo \"slowest write: $slowest\"",
-        "end",
-    ]
-    return lines
+    return lines + write_result()
 
 
 def deck():

@@ -64,6 +64,22 @@ def wrap(head, words, width=100):
     return lines + [line]
 
 
+def stored_data(start, loads, per_line):
+    """.ic lines: the written row holds 'start', each (cell, bit) of 'loads' the inverse of the one 1 word."""
+    ic = [f"v(xrow.xbit{bit}.a)={level(start[bit])} v(xrow.xbit{bit}.b)={level(not start[bit])}" for bit in range(16)]
+    ic += [f"v({cell}.a)={level(not ONE_ONE[bit])} v({cell}.b)={level(ONE_ONE[bit])}" for cell, bit in loads]
+    lines = []
+    for first in range(0, len(ic), per_line):
+        lines += wrap(".ic", ic[first:first + per_line])
+    return lines
+
+
+def write_result(extra=()):
+    """Control lines that print the write failures and, with none, the slowest write."""
+    return ["", "echo \"write_failures = $&fails\"", "if fails = 0", "  let t_write = 1e9*worst",
+            "  echo \"t_write_ns = $&t_write\"", "  echo \"slowest write: $slowest\"", *extra, "end"]
+
+
 def source(name, points):
     if len(points) == 1:
         return [f"{name} 0 {points[0].split()[1]}"]
@@ -143,14 +159,8 @@ def circuit(wordline, start, lumped=False):
         "",
         "* stored data",
     ]
-    ic = [f"v(xrow.xbit{bit}.a)={level(start[bit])} v(xrow.xbit{bit}.b)={level(not start[bit])}" for bit in BITS]
-    for row in range(16):
-        if row != ROW and not lumped:
-            ic += [f"v(xc{row}_{bit}.a)={level(not ONE_ONE[bit])} v(xc{row}_{bit}.b)={level(ONE_ONE[bit])}"
-                   for bit in BITS]
-    for start in range(0, len(ic), 8):
-        lines += wrap(".ic", ic[start:start + 8])
-    return lines
+    loads = [] if lumped else [(f"xc{row}_{bit}", bit) for row in range(16) if row != ROW for bit in BITS]
+    return lines + stored_data(start, loads, 8)
 
 
 def preamble(title):
@@ -319,16 +329,8 @@ def write_deck():
             stop_at = "$&rest_open" if cycle == REST_CYCLES[0] else f"{start + PERIOD // 2}n"
             lines.append(f"meas tran {name}_{suffix} max {node} from={start}n to={stop_at}")
     lines += [""] + start_margin(data, address, range(1, len(WORDS) + 1))
+    lines += write_result(["  let wwl_spare = 1e9*spare", "  echo \"wwl_spare_ns = $&wwl_spare\""])
     lines += [
-        "",
-        "echo \"write_failures = $&fails\"",
-        "if fails = 0",
-        "  let t_write = 1e9*worst",
-        "  echo \"t_write_ns = $&t_write\"",
-        "  echo \"slowest write: $slowest\"",
-        "  let wwl_spare = 1e9*spare",
-        "  echo \"wwl_spare_ns = $&wwl_spare\"",
-        "end",
         "if pulse_fails = 0",
         "  let vlw_min = 1e3*vlw_low",
         "  let vlw_max = 1e3*vlw_top",
