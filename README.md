@@ -30,28 +30,33 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads), as it stood before the bitcell and the foot controller were drawn. Each comes from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json, table in build/signoff/tolrow/spec/table.md); the same figures are printed by `signoff sim signoff/tolrow.toml BENCH --corner CORNER`, the mismatch rows with `--samples 50 --at vdd=1.6`.
+Each row gives the figure of the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads) beside the figure with the bitcell and the foot controller extracted from their drawn layout and the rest on its schematics. The extracted figures come from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json), run of 2026-12-24 on a clean clone (`.ci/run`, 3,061 s). The schematic figures of the write and read benches come from `signoff sim signoff/tolrow.toml write read --schematic -j 3` and the schematic supply current from `signoff sim signoff/tolrow.toml macro --corner tt --schematic`, both on the same circuits. The mismatch and leakage benches were not run again on the schematic once the cells were drawn.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Whole macro, bit errors (`function_typ`, `function`) | 0 | 0 at every corner | macro bench, tt, ss_cold, ff_cold, fs_cold, sf_hot | met |
-| Wake-up from settled standby, bit errors (own row) | 0 | 0 | wake bench at every corner; the feet start at 225 mV (tt) to 307 mV (ff_cold) | met |
-| Supply current, both ports at 100 MHz | 450 uA | 367 uA | macro bench, tt | met |
-| Read access, RWL to SO | 2.5 ns | 0.46 ns worst | read bench, ss_cold | met |
-| Write, WWL to 90 % or 10 % | 2.5 ns | 1.35 ns (tt), 0.92 ns (ff_cold), 1.86 ns (sf_hot), 2.48 ns (fs_cold), 2.66 ns (ss_cold) | write bench | missed at ss_cold |
-| Hold margin at 1.6 V, mean - 4 sigma | 60 mV | 350 mV worst (sf_hot: mean 377 mV, sigma 6.8 mV); the stored 0 is the smaller margin | hold bench, 50 samples a corner | met |
-| Hold margin at 1.5 V, every sample (stretch) | 0 mV | 331 mV lowest | hold bench, sf_hot | met |
-| Write margin at 1.6 V, mean - 4 sigma | 100 mV | 166 (tt), 126 (ff_cold), 339 (sf_hot), -18 mV (ss_cold); at fs_cold 3 of 50 samples never completed the write, so no mean is formed | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold |
-| Standby leakage against grounded feet | 0.5 | 0.686 (all ones), 0.143 (all zeros), 0.173 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
-| Standby array leakage at 1.8 V (stretch) | 30 nA | 11.8 nA | leak bench, ff_cold, 85 C | met |
-| Write pulse gap before the edge (own row) | 1 ns | 0.75 ns (ss_cold), 0.89 ns (sf_hot) | write bench | missed |
-| VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 32 mV worst (VL1, ss_cold) | write bench | met |
-| Precharge from parked or read level (own rows) | 3 ns | 0.59 ns worst | read bench, ss_cold | met |
-| Write wordline high for twice the write time | 2 x t_write | 2.35 ns against 2.70 ns (tt), 3.27 ns against 3.72 ns (sf_hot) | write bench | missed, listed as `write_pulse_width` |
+| Row | Limit | Schematic | Extracted | Where | Status |
+|---|---|---|---|---|---|
+| Whole macro, bit errors (`function_typ`, `function`) | 0 | not run again | 0 at every corner | macro bench, five corners | met |
+| Wake-up from settled standby, bit errors (own row) | 0 | not run again | 0 at every corner; feet start at 201 mV (sf_hot) or more | wake bench | met |
+| Supply current, both ports at 100 MHz | 450 uA | 442.6 uA | 518.7 uA | macro bench, tt | missed |
+| Read access, RWL to SO | 2.5 ns | 0.47 ns worst (ss_cold) | 0.80 ns worst (ss_cold) | read bench | met |
+| Precharge from parked or read level (own rows) | 3 ns | 0.63 ns worst | 0.92 ns worst | read bench, ss_cold | met |
+| Write, WWL to 90 % or 10 % | 2.5 ns | 1.70 (tt), 2.31 (ss_cold), 1.14 (ff_cold), 2.22 (fs_cold), 2.25 ns (sf_hot) | 1.68 (tt), 2.98 (ss_cold), 1.11 (ff_cold), 2.81 (fs_cold), 2.24 ns (sf_hot) | write bench | missed at ss_cold and fs_cold, extracted |
+| Write of the drawn row alone (tolrow_row) | 2.5 ns | not simulated | 2.20 (tt), 2.99 (ss_cold), 2.19 (ff_cold), 2.85 (fs_cold), 2.09 ns (sf_hot) | row_write bench, signoff/tolrow_row.toml | missed at ss_cold and fs_cold |
+| Write pulse gap before the edge (own rows) | 1 ns | 3.17 ns worst (ss_cold), 3.23 ns at ss, 1.6 V, 85 C | 3.11 ns worst (ss_cold), 3.15 ns at ss, 1.6 V, 85 C | write bench | met |
+| Wordline spare after the slowest cell (own row) | 0.3 ns | 1.21 ns worst | 1.17 ns worst | write bench | met |
+| Write start after the replicas (own row) | 0.1 ns | 0.32 ns (ff_cold) | 0.26 ns (ff_cold) | write bench | met |
+| VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 1.1 mV worst | 6.1 mV worst (VL1, ss_cold) | write bench | met |
+| Hold margin at 1.6 V, mean - 4 sigma | 60 mV | not run again | 345 mV worst (sf_hot: mean 372 mV, sigma 6.8 mV) | hold bench, 50 samples a corner | met |
+| Hold margin at 1.5 V, every sample (stretch) | 0 mV | not run again | 329 mV lowest | hold bench, sf_hot | met |
+| Write margin at 1.6 V, mean - 4 sigma | 100 mV | not run again | 196 (tt), 150 (ff_cold), 368 (sf_hot), -0.3 (ss_cold), -10.9 mV (fs_cold) | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold |
+| Standby leakage against grounded feet | 0.5 | not run again | 0.677 (all ones), 0.154 (all zeros), 0.182 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
+| Standby array leakage at 1.8 V (stretch) | 30 nA | not run again | 13.0 nA | leak bench, ff_cold, 85 C | met |
+| Whole macro in standby (own row) | 200 nA | not run again | 41.2 nA | leak bench, ff_cold, 85 C, 1.95 V | met |
 
-The model, the sequencer's own bench, reset test and flow, and the planted circuit and logic faults are not built yet. signoff/pending lists them with every missed row and its figure. The design notes in doc/notes give the cause of each miss. The write of a 1 through the single access device sets both the write time and the write margin at the slow-NMOS corners (doc/notes/write-inequality.md).
+The write time and the write margin at the slow-NMOS corners, the all-ones standby ratio and the supply current miss their limits. signoff/pending lists each with its figure, and the notes in doc/notes give the causes: the write of a 1 through the single access device (write-inequality.md, drawn-cell-write-time.md), the junctions on the feet (all-ones-leakage.md) and the current of the write assist and the drawn bitlines (supply-current.md). The write margin reaches 100 mV at mean minus 4 sigma from 1.7 V at ss_cold and from 1.8 V at fs_cold. The model, the sequencer's own bench, reset test and flow are not built yet.
 
-CI wall time: 2,898 s (48 minutes) for the last full run of .ci/run on a clean clone with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at. The write-margin bench takes about 35 s a sample and 250 samples, the largest share.
+The crossings of the operating ranges (ss, ff and fs at 1.6 V and 85 C) meet every row of the read, write and hold benches (doc/notes/crossings.md).
+
+CI wall time: 3,061 s (51 minutes) for the last full run of .ci/run on a clean clone with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at. Both configurations run in it, and the macro and wake benches at five corners take the largest share.
 
 ## Layout
 
@@ -80,32 +85,19 @@ The schematic gives each of those sources 0.122 um2 and 0.87 um2. A lone bitcell
 
 signoff/tolrow_row.toml checks the row against the kit's KLayout deck and Magic's full rules, matches it to build/netlist/tolrow_row_lvs.spice (which `make netlist` puts together from the two netlisted leaf cells and spice/tolrow_row.spice), extracts it and runs the row_write bench on it. In signoff/tolrow.toml the bitcell and the foot controller carry layout keys, so every bench of the macro simulates their extracted netlists inside the hand-written row, array and macro. `make pex` runs `signoff run signoff/tolrow_row.toml`, then the write and read benches of signoff/tolrow.toml at tt into build/sim_pex. `make picture` draws doc/tolrow_row.png again from the GDS.
 
-The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.py) writes the words of the write bench into the drawn row alone, with each write bitline loaded by 15 more drawn rows that hold the inverse of the one 1 word. WWL, SEL, SBY, VLW and each WBL are driven by copies of the output stages of their real drivers, whose gates switch at the times measured in the write bench at ss_cold. Those times serve every corner, so at tt, ff_cold and sf_hot the slowest write is a 0 that waits for the ss_cold assist window to close, and the figure is pessimistic there. At ss_cold the bench gives 3.528 ns and the write bench on the extracted bitcell 3.529 ns. At fs_cold the bench gives 3.33 ns against the write bench's 3.41 ns, because the real write pulse there ends earlier and the written 1 reaches 90 % through P11 after it.
+The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.py) writes the words of the write bench into the drawn row alone, with each write bitline loaded by 15 more drawn rows that hold the inverse of the one 1 word. WWL, SEL, SBY, VLW and each WBL are driven by copies of the output stages of their real drivers, whose gates switch at the times measured in the write bench at ss_cold, the slowest corner. Those times serve every corner, so at tt, ff_cold and sf_hot the slowest write is a 0 that waits for the ss_cold assist window to close, and the figure is pessimistic there.
 
-A planted fault (tests/faults/foot_drain_on_vss.patch) drops the shared drain of the foot's ground and assist switches onto the VSS track, and LVS catches it.
+| Corner | tt | ss_cold | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Row write time, extracted row (limit 2.5 ns) | 2.20 ns | 2.99 ns | 2.19 ns | 2.85 ns | 2.09 ns |
 
-### Extracted figures
+These come from the `signoff run` of signoff/tolrow_row.toml that .ci/run makes, run of 2026-12-24 on a clean clone (`.ci/run`, 3,061 s).
 
-| Figure | Schematic | Extracted | Run |
-|---|---|---|---|
-| Write time, tt | 1.352 ns | 1.346 ns | write bench, tt (`make pex`, build/sim_pex) |
-| Read access, tt | 0.256 ns | 0.434 ns | read bench, tt (`make pex`; schematic with `--schematic`) |
-| Precharge, tt | 0.322 ns | 0.510 ns | read bench, tt, as above |
-| Write time, ss_cold | 2.66 ns | 3.53 ns | write bench, ss_cold |
-| Write time, fs_cold | 2.48 ns | 3.41 ns | write bench, fs_cold |
-| Write pulse gap, ss_cold | 0.75 ns | 0.72 ns | write bench, ss_cold |
-| VL1 at rest, ss_cold | 32 mV | 40 mV | write bench, ss_cold |
-| Row write time | not simulated | 1.97 ns (tt), 3.53 ns (ss_cold), 1.97 ns (ff_cold), 3.33 ns (fs_cold), 1.88 ns (sf_hot) | row_write bench, `signoff run signoff/tolrow_row.toml` |
-| Standby leakage against grounded feet, all ones | 0.686 | 0.676 | leak bench, ff_cold, 85 C, 1.95 V |
-| Same, all zeros | 0.143 | 0.143 | as above |
-| Same, checkerboard | 0.173 | 0.172 | as above |
-| Standby array leakage at 1.8 V | 11.8 nA | 11.8 nA | leak bench, ff_cold, 85 C |
-
-The extracted write and read figures come from `signoff sim signoff/tolrow.toml write read --corner CORNER`, the leakage from `signoff sim signoff/tolrow.toml leak --corner ff_cold -j 1`, both with the extracted bitcell and foot controller and the rest of the macro on its schematics. The schematic read and precharge figures at tt come from the read bench with `--schematic`, the other schematic figures from the CI run behind the Results table. The drawn cell writes a 1 more slowly at the slow-NMOS corners, because its wiring on B and A lengthens the stall of node A (doc/notes/drawn-cell-write-time.md). The read bitline carries about 0.85 fF of extracted wiring from every cell on top of the array's estimated 8 fF, which slows the read and the precharge at tt by 60 % to 70 %.
+Two faults are planted in copies of the project. tests/faults/foot_drain_on_vss.patch drops the shared drain of the foot's ground and assist switches onto the VSS track, and LVS catches it. tests/faults/rsense_precharge_narrow.patch draws the precharge device of tolrow_rsense at the minimum width, and the read bench misses precharge_time at ss_cold (3.18 ns against 3 ns).
 
 ## Use
 
-The tools come with the machine image: ngspice 45 with the d_cosim code model for Icarus Verilog (ivlng), xschem, Icarus Verilog, the SKY130 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. Python 3 with pytest runs the tests. On a fresh machine,
+The tools come with the machine image: ngspice 45 with the d_cosim code model for Icarus Verilog (ivlng), xschem, Icarus Verilog, Magic, the SKY130 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. Python 3 with pytest runs the tests. On a fresh machine,
 
     make typ
     make test
@@ -120,6 +112,9 @@ build the leaf netlists and the sequencer, then run the main job and the tests. 
 | `make layout` | draws the bitcell, the foot controller and the row into build/layout |
 | `make picture` | renders doc/tolrow_row.png from the drawn row |
 | `make pex` | signs off the drawn row (DRC, LVS, extraction, row_write at five corners, the layout fault), then runs the write and read benches at tt on the extracted cells |
+| `make crossings` | the read, write and hold benches at ss, ff and fs with 1.6 V and 85 C, outside sign-off |
+| `make wmargin-supply` | the write margin at 1.7 V, 1.8 V and 1.95 V on ss_cold and fs_cold, 50 samples each, outside sign-off |
+| `make devices` | the write devices' thresholds and currents at the slow-NMOS corners |
 
 A missing tool, or a VDD outside 1.5 V to 1.95 V, stops a target with an error.
 

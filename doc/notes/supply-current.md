@@ -1,6 +1,6 @@
 # Supply current with the extracted cells
 
-The macro bench at tt draws 514.6 uA with both ports at 100 MHz, against 450 uA (`signoff run signoff/tolrow.toml`, macro bench, extracted bitcell and foot controller). The same bench gave 367 uA on the schematics before the write pulse moved to phase A and the standby repairs went in.
+The macro bench at tt draws 518.7 uA with both ports at 100 MHz, against 450 uA (`signoff run signoff/tolrow.toml` in .ci/run, macro bench, extracted bitcell and foot controller). The other corners draw 442 uA (sf_hot) to 549 uA (ff_cold). The extracted rows of the table below were run before the last two stages of the write-pulse chain were lengthened, which added 4 uA. The same bench gave 367 uA on the schematics before the write pulse moved to phase A and the standby repairs went in.
 
 ## Cause
 

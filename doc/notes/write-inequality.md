@@ -52,15 +52,15 @@ A mean minus 4 sigma of 100 mV would need M12 to carry the same current with its
 
 ## Write margin against supply
 
-The wmargin bench was run with 50 samples at 1.7 V, 1.8 V and 1.95 V at both slow-NMOS corners (`make wmargin-supply JOBS=2`, that is `signoff sim signoff/tolrow.toml wmargin --samples 50 --corner CORNER --at vdd=V`, extracted bitcell and foot controller). The figures at 1.6 V come from the `signoff run` of signoff/tolrow.toml with the same cells, before the last two stages of the write-pulse chain were lengthened (doc/notes/write-pulse-spare.md), and the rest after.
+The wmargin bench was run with 50 samples at 1.7 V, 1.8 V and 1.95 V at both slow-NMOS corners (`make wmargin-supply JOBS=2`, that is `signoff sim signoff/tolrow.toml wmargin --samples 50 --corner CORNER --at vdd=V`, extracted bitcell and foot controller). The figures at 1.6 V come from the `signoff run` of signoff/tolrow.toml in .ci/run with the same circuits.
 
 | Corner | Supply | Mean | Sigma | Mean - 4 sigma |
 |---|---|---|---|---|
-| ss_cold | 1.6 V | 33.8 mV | 12.0 mV | -14.1 mV |
+| ss_cold | 1.6 V | 47.1 mV | 11.8 mV | -0.3 mV |
 | ss_cold | 1.7 V | 147.5 mV | 11.7 mV | 100.6 mV |
 | ss_cold | 1.8 V | 235.0 mV | 11.5 mV | 188.9 mV |
 | ss_cold | 1.95 V | 360.8 mV | 11.3 mV | 315.6 mV |
-| fs_cold | 1.6 V | 17.8 mV | 11.8 mV | -29.4 mV |
+| fs_cold | 1.6 V | 36.7 mV | 11.9 mV | -10.9 mV |
 | fs_cold | 1.7 V | 127.4 mV | 11.8 mV | 80.1 mV |
 | fs_cold | 1.8 V | 214.2 mV | 11.7 mV | 167.5 mV |
 | fs_cold | 1.95 V | 341.5 mV | 11.5 mV | 295.7 mV |
