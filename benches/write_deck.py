@@ -175,7 +175,8 @@ def predecode(row):
 def start_margin(data, address, writes):
     """Time from the last settling of the predecode outputs and of the falling 0 bitlines to the start of the write."""
     lines = ["* each write opens (WEN or AST, whichever rises first) after its predecode outputs and 0 bitlines settle",
-             "let start_margin = 1"]
+             "let start_margin = 1",
+             "let start_fails = 0"]
     for cycle in writes:
         edge = PERIOD * cycle
         settling = [(node, "lo", "fall") for node in sorted(predecode(address[cycle]) - predecode(address[cycle - 1]))]
@@ -184,8 +185,13 @@ def start_margin(data, address, writes):
         if not settling:
             continue
         lines += [
+            "let wen_rise = -1",
+            "let ast_rise = -1",
             f"meas tran wen_rise when v(WEN)=$&half rise=1 from={edge}n to={edge + PERIOD // 2}n",
             f"meas tran ast_rise when v(AST)=$&half rise=1 from={edge}n to={edge + PERIOD // 2}n",
+            "if (wen_rise < 0) | (ast_rise < 0)",
+            "  let start_fails = start_fails + 1",
+            "end",
             "let opened = wen_rise",
             "if ast_rise < opened",
             "  let opened = ast_rise",
@@ -193,7 +199,11 @@ def start_margin(data, address, writes):
         ]
         for node, level, direction in settling:
             lines += [
+                "let settled = -1",
                 f"meas tran settled when v({node})=$&{level} {direction}=1 from={edge}n to={edge + PERIOD}n",
+                "if settled < 0",
+                "  let start_fails = start_fails + 1",
+                "end",
                 "if opened - settled < start_margin",
                 "  let start_margin = opened - settled",
                 "end",
@@ -343,8 +353,12 @@ def write_deck():
         "  let ast_window = 1e9*window",
         "  echo \"ast_window_ns = $&ast_window\"",
         "end",
-        "let write_start = 1e9*start_margin",
-        "echo \"start_margin_ns = $&write_start\"",
+        "if start_fails = 0",
+        "  let write_start = 1e9*start_margin",
+        "  echo \"start_margin_ns = $&write_start\"",
+        "else",
+        "  echo \"error: $&start_fails write starts or settling points not found\"",
+        "end",
         "let vlw_rest = 1e3*max(vlw_a, vlw_b)",
         "let vl1_rest = 1e3*max(vl1_a, vl1_b)",
         "echo \"vlw_rest_mv = $&vlw_rest\"",
@@ -385,7 +399,7 @@ def margin_deck():
     one = f"v(xrow.xbit{BIT}.a)"
     zero = f"v(xrow.xbit{ZERO_BIT}.a)"
     restore = [int(bit == ZERO_BIT) for bit in BITS]
-    # WPH falls at 5.05 ns and the pulse has ended by about 6.5 ns at the slow corners, so each trial stops at 8 ns
+    # WPH falls at 5.05 ns and the wordline is low by about 6.9 ns at ss, 1.6 V, 85 C, so each trial stops at 8 ns
     stop = PERIOD / 2 + 3
     lines = preamble("write margin of one row, wordline level found by bisection under a 16-row bitline load")
     lines += [
