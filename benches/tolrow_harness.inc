@@ -6,11 +6,52 @@ Vddl VDDL 0 {vdd}
 aseq [ CLK RST_N STBY WE WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD8 WD7 WD6 WD5 WD4 WD3
 + WD2 WD1 WD0 RE RA3 RA2 RA1 RA0 SO15_D SO14_D SO13_D SO12_D SO11_D SO10_D SO9_D SO8_D SO7_D SO6_D
 + SO5_D SO4_D SO3_D SO2_D SO1_D SO0_D ]
-+ [ RD15 RD14 RD13 RD12 RD11 RD10 RD9 RD8 RD7 RD6 RD5 RD4 RD3 RD2 RD1 RD0 COLL READY WROW3_Q WROW2_Q
-+ WROW1_Q WROW0_Q WDATA15_Q WDATA14_Q WDATA13_Q WDATA12_Q WDATA11_Q WDATA10_Q WDATA9_Q WDATA8_Q
-+ WDATA7_Q WDATA6_Q WDATA5_Q WDATA4_Q WDATA3_Q WDATA2_Q WDATA1_Q WDATA0_Q WPH_Q RROW3_Q RROW2_Q
-+ RROW1_Q RROW0_Q RPH_Q PRE_B_Q SBY_Q ] seq
++ [ RD15 RD14 RD13 RD12 RD11 RD10 RD9 RD8 RD7 RD6 RD5 RD4 RD3 RD2 RD1 RD0 COLL READY WROW3_C WROW2_C
++ WROW1_C WROW0_C WDATA15_C WDATA14_C WDATA13_C WDATA12_C WDATA11_C WDATA10_C WDATA9_C WDATA8_C
++ WDATA7_C WDATA6_C WDATA5_C WDATA4_C WDATA3_C WDATA2_C WDATA1_C WDATA0_C WPH_C RROW3_C RROW2_C
++ RROW1_C RROW0_C RPH_C PRE_B_C SBY_C ] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tolrow_seq.vvp"] delay=100p
+
+* routed clock-to-output delays of the sequencer, from the flow
+* d_cosim keeps its own 100 ps, because 1 ps ended in time reversal errors in the Icarus shim. The figures in
+* seq_delays.inc already have those 100 ps taken off, so each output reaches its bridge after its routed
+* delay. The bridge and the buffer on VDDL add about 0.1 ns more to every output.
+.include $ROOT/benches/seq_delays.inc
+.model dly_wrow d_buffer(rise_delay={seq_wrow_rise} fall_delay={seq_wrow_fall} input_load=1e-15)
+.model dly_wdata d_buffer(rise_delay={seq_wdata_rise} fall_delay={seq_wdata_fall} input_load=1e-15)
+.model dly_wph d_buffer(rise_delay={seq_wph_rise} fall_delay={seq_wph_fall} input_load=1e-15)
+.model dly_rrow d_buffer(rise_delay={seq_rrow_rise} fall_delay={seq_rrow_fall} input_load=1e-15)
+.model dly_rph d_buffer(rise_delay={seq_rph_rise} fall_delay={seq_rph_fall} input_load=1e-15)
+.model dly_pre_b d_buffer(rise_delay={seq_pre_b_rise} fall_delay={seq_pre_b_fall} input_load=1e-15)
+.model dly_sby d_buffer(rise_delay={seq_sby_rise} fall_delay={seq_sby_fall} input_load=1e-15)
+adly_wrow3 WROW3_C WROW3_Q dly_wrow
+adly_wrow2 WROW2_C WROW2_Q dly_wrow
+adly_wrow1 WROW1_C WROW1_Q dly_wrow
+adly_wrow0 WROW0_C WROW0_Q dly_wrow
+adly_wdata15 WDATA15_C WDATA15_Q dly_wdata
+adly_wdata14 WDATA14_C WDATA14_Q dly_wdata
+adly_wdata13 WDATA13_C WDATA13_Q dly_wdata
+adly_wdata12 WDATA12_C WDATA12_Q dly_wdata
+adly_wdata11 WDATA11_C WDATA11_Q dly_wdata
+adly_wdata10 WDATA10_C WDATA10_Q dly_wdata
+adly_wdata9 WDATA9_C WDATA9_Q dly_wdata
+adly_wdata8 WDATA8_C WDATA8_Q dly_wdata
+adly_wdata7 WDATA7_C WDATA7_Q dly_wdata
+adly_wdata6 WDATA6_C WDATA6_Q dly_wdata
+adly_wdata5 WDATA5_C WDATA5_Q dly_wdata
+adly_wdata4 WDATA4_C WDATA4_Q dly_wdata
+adly_wdata3 WDATA3_C WDATA3_Q dly_wdata
+adly_wdata2 WDATA2_C WDATA2_Q dly_wdata
+adly_wdata1 WDATA1_C WDATA1_Q dly_wdata
+adly_wdata0 WDATA0_C WDATA0_Q dly_wdata
+adly_wph WPH_C WPH_Q dly_wph
+adly_rrow3 RROW3_C RROW3_Q dly_rrow
+adly_rrow2 RROW2_C RROW2_Q dly_rrow
+adly_rrow1 RROW1_C RROW1_Q dly_rrow
+adly_rrow0 RROW0_C RROW0_Q dly_rrow
+adly_rph RPH_C RPH_Q dly_rph
+adly_pre_b PRE_B_C PRE_B_Q dly_pre_b
+adly_sby SBY_C SBY_Q dly_sby
 
 * logic levels and buffers on VDDL
 adrive [ WROW3_Q WROW2_Q WROW1_Q WROW0_Q WDATA15_Q WDATA14_Q WDATA13_Q WDATA12_Q WDATA11_Q WDATA10_Q

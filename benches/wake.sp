@@ -15,9 +15,9 @@ asource [ CLK RST_N STBY WE WA3 WA2 WA1 WA0 WD15 WD14 WD13 WD12 WD11 WD10 WD9 WD
 
 * standby and precharge controls
 * The cosimulation's outputs are all low in the operating point, so a power-on standby pulse is ORed into SBY
-* and PRE_B. It holds the macro in standby for the operating point, which settles the feet, and falls at 0.4 ns,
-* after the sequencer's reset has raised SBY and PRE_B itself.
-vpon PON_S 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
+* and PRE_B. It holds the macro in standby for the operating point, which settles the feet, and falls at 4.4 ns,
+* after the sequencer's reset has raised SBY and PRE_B through their routed delays (3.5 ns to SBY at 1.6 V).
+vpon PON_S 0 pwl(0 {vdd} 4.4n {vdd} 4.5n 0)
 rpon PON_S PON 1k
 xor_pre_b PRE_B_L PON 0 0 VDDL VDDL PRE_B sky130_fd_sc_hd__or2_2
 xor_sby SBY_L PON 0 0 VDDL VDDL SBY sky130_fd_sc_hd__or2_2
