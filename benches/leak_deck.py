@@ -7,8 +7,11 @@ DECK = Path(__file__).resolve().parent / "leak.sp"
 BITS = range(16)
 ROWS = range(16)
 
-# one array for each pattern: name, node A where row + column is even, where it is odd
+# the patterns, run one after another on one array: name, node A where row + column is even, where it is odd
 PATTERNS = [("ones", 1, 1), ("zeros", 0, 0), ("checker", 1, 0)]
+
+# the one array and its periphery, with its instance name and its net suffix
+NAME, TAG = "array", "A"
 
 # cells whose data is checked at the end: both diagonals
 CHECKED = sorted({(row, row) for row in ROWS} | {(row, 15 - row) for row in ROWS})
@@ -32,10 +35,9 @@ def stored(pattern, row, bit):
     return even if (row + bit) % 2 == 0 else odd
 
 
-def copy(pattern):
-    name = pattern[0]
-    tag = name[0].upper()
-    lines = [f"* {name}", f"vdda_{name} VDDA_{tag} 0 {{vdd}}"]
+def copy():
+    name, tag = NAME, TAG
+    lines = [f"vdda_{name} VDDA_{tag} 0 {{vdd}}"]
 
     lines += ["", "* array SBY through 1 kOhm, rising into standby"]
     lines += [f"vsby_{name} SBYS_{tag} 0 pwl(0 0 {SWITCH:g} 0 {SWITCH + 100e-12:g} {{vdd}})",
@@ -81,20 +83,20 @@ def copy(pattern):
               f"+ {bus('WWL', ROWS, tag)}", f"+ {bus('RWL', ROWS, tag)}", f"+ {bus('SEL', ROWS, tag)}",
               f"+ SBY_{tag} VLW_{tag} VDDA_{tag} 0 tolrow_array"]
 
-    lines += ["", "* data, feet at VSS"]
+    lines += ["", "* data, set by the parameters of the pattern in hand, feet at VSS"]
     cells = []
     for row in ROWS:
         for bit in BITS:
-            one = stored(pattern, row, bit)
+            level = "pattern_even" if (row + bit) % 2 == 0 else "pattern_odd"
             node = f"x{name}.xrow{row}.xbit{bit}"
-            cells += [f"v({node}.a)={{{'vdd' if one else 0}}}", f"v({node}.b)={{{0 if one else 'vdd'}}}"]
+            cells += [f"v({node}.a)={{vdd*{level}}}", f"v({node}.b)={{vdd*(1-{level})}}"]
         cells += [f"v(x{name}.xrow{row}.vl1)=0", f"v(x{name}.xrow{row}.vl2)=0"]
     lines += [".ic " + " ".join(cells[start:start + 4]) for start in range(0, len(cells), 4)]
     return lines
 
 
-def saved(pattern):
-    name = pattern[0]
+def saved():
+    name = NAME
     vectors = [f"i(vdda_{name})", f"i(vddp_{name})", f"i(vddw_{name})"] + [f"i(vwbl{bit}_{name})" for bit in BITS]
     vectors += [f"v(x{name}.xrow{row}.xbit{bit}.a)" for row, bit in CHECKED]
     vectors += [f"v(x{name}.xrow0.vl1)"]
@@ -102,26 +104,26 @@ def saved(pattern):
 
 
 def measures(pattern):
-    name = pattern[0]
-    terms = [f"-i(vdda_{name})"] + [f"i(vwbl{bit}_{name})" for bit in BITS]
-    lines = ["", f"* {name}", f"let current = {' + '.join(terms[:5])}"]
+    name, array = pattern[0], NAME
+    terms = [f"-i(vdda_{array})"] + [f"i(vwbl{bit}_{array})" for bit in BITS]
+    lines = [f"let current = {' + '.join(terms[:5])}"]
     lines += [f"let current = current + {' + '.join(terms[start:start + 6])}" for start in range(5, len(terms), 6)]
 
     wrong = []
     for row, bit in CHECKED:
-        node = f"v(x{name}.xrow{row}.xbit{bit}.a)"
+        node = f"v(x{array}.xrow{row}.xbit{bit}.a)"
         wrong.append(f"({node} lt low)" if stored(pattern, row, bit) else f"({node} gt high)")
     lines += ["let wrong = 0"]
     lines += [f"let wrong = wrong + {' + '.join(wrong[start:start + 4])}" for start in range(0, len(wrong), 4)]
 
-    lines += [f"let macro = -i(vdda_{name}) - i(vddp_{name}) - i(vddw_{name})", f"let pulse = -i(vddw_{name})"]
+    lines += [f"let macro = -i(vdda_{array}) - i(vddp_{array}) - i(vddw_{array})", f"let pulse = -i(vddw_{array})"]
     lines += [f"let {figure} = -1" for figure in ("grounded", "grounded_early", "standby", "standby_early",
                                                   "feet", "lost", "whole", "whole_early", "pulse_end")]
     lines += ["meas tran grounded find current at=$&grounded_at",
               "meas tran grounded_early find current at=$&grounded_early_at",
               "meas tran standby find current at=$&standby_at",
               "meas tran standby_early find current at=$&standby_early_at",
-              f"meas tran feet find v(x{name}.xrow0.vl1) at=$&standby_at",
+              f"meas tran feet find v(x{array}.xrow0.vl1) at=$&standby_at",
               "meas tran lost find wrong at=$&standby_at",
               "meas tran whole find macro at=$&standby_at",
               "meas tran whole_early find macro at=$&standby_early_at",
@@ -158,10 +160,14 @@ def control():
     lines += ["let high = 0.75 * supply", "let low = 0.25 * supply",
               f"let grounded_at = {SWITCH - 1e-9:g}", f"let grounded_early_at = {SWITCH / 2:g}",
               f"let standby_at = {STOP:g}", f"let standby_early_at = {(SWITCH + STOP) / 2:g}", ""]
-    for pattern in PATTERNS:
-        lines += saved(pattern)
-    lines += ["", f"tran 1n {STOP:g} 0 {STOP / 200:g} uic"]
-    for pattern in PATTERNS:
+    lines += saved()
+    for number, pattern in enumerate(PATTERNS):
+        name, even, odd = pattern
+        lines += ["", f"* {name}"]
+        if number:
+            # alterparam and reset read the netlist again, with the initial conditions of this pattern
+            lines += [f"alterparam pattern_even={even}", f"alterparam pattern_odd={odd}", "reset"]
+        lines += [f"tran 1n {STOP:g} 0 {STOP / 200:g} uic"]
         lines += measures(pattern)
     lines += ["", "if const.failed eq 0"]
     for name, _, _ in PATTERNS:
@@ -183,17 +189,20 @@ def deck():
         ".include $ROOT/spice/tolrow_array.spice",
         ".include $ROOT/spice/tolrow_macro.spice",
         "",
-        "* The array figures count the current that each array (cells and foot controllers) draws at",
+        "* The array figures count the current that the array (cells and foot controllers) draws at",
         "* VDD potential, its VDD pin plus the 16 write bitlines parked at VDD. The macro figure adds",
         "* the periphery supplies, which also feed those bitlines, so it is the sum of the three supplies.",
-        "* Each array starts with grounded feet, then its SBY rises and the feet charge from VSS on",
-        "* the row leakage. The periphery stays in standby throughout. Every current is read at the end",
-        "* of its interval, and each must have moved less than 2 % over the second half of it.",
+        "* The array holds each pattern in turn, in a run of its own: it starts with grounded feet, then",
+        "* its SBY rises and the feet charge from VSS on the row leakage. The periphery stays in standby",
+        "* throughout. Every current is read at the end of its interval, and each must have moved less",
+        "* than 2 % over the second half of it.",
         "vhigh HIGH 0 {vdd}",
         "",
     ]
-    for pattern in PATTERNS:
-        lines += copy(pattern) + [""]
+    first = PATTERNS[0]
+    lines += [f"* one array, which holds each pattern in turn; the first is {first[0]}",
+              f".param pattern_even={first[1]} pattern_odd={first[2]}"]
+    lines += copy() + [""]
     lines += ["* leakage currents are far below the default gmin, and the trapezoidal rule rings on them",
               ".option gmin=1e-15 method=gear",
               ".csparam supply={vdd}", ""]
