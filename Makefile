@@ -18,12 +18,15 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 need = command -v $(1) >/dev/null || { echo "error: $(1) not found, $(2)" >&2; exit 1; }
 
-.PHONY: all build netlist layout picture pex generated typ mc devices crossings wmargin-supply test signoff clean
+.PHONY: all build netlist layout picture pex generated typ mc model devices crossings wmargin-supply test signoff clean
 all: build
 
 build: netlist cosim layout
 
 include mk/cosim.mk
+include mk/seq.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 netlist: $(NETLISTS) build/netlist/tolrow_row_lvs.spice
 
@@ -80,6 +83,19 @@ mc: build
 	@$(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(not 1.5 <= v <= 1.95)' '$(VDD)' 2>/dev/null \
 	  || { echo "error: VDD=$(VDD) is not a supply between 1.5 and 1.95 V" >&2; exit 1; }
 	signoff sim $(CONFIG) hold wmargin -j $(JOBS) --samples 50 --at vdd=$(VDD)
+
+# the model at every corner from its block runs, and its leakage at three temperatures
+MODEL_CORNERS := tt ss_cold ff_cold fs_cold sf_hot
+model: build
+	@$(call need,signoff,it runs the model bench)
+	@$(call need,ngspice,it simulates the blocks)
+	rm -rf build/model
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/model/corners > build/model_corners.log 2>&1 \
+	  || { tail -n 20 build/model_corners.log; exit 1; }
+	signoff sim $(CONFIG) model -j $(JOBS) --corner ff_cold --at temp=-40,27,85 --out build/model/temperature \
+	  > build/model_temperature.log 2>&1 || { tail -n 20 build/model_temperature.log; exit 1; }
+	$(PYTHON) model/report.py build/model/corners/spec/model --corners $(MODEL_CORNERS) \
+	  --temperature build/model/temperature/spec/model --out build/model
 
 # the write devices of the bitcell alone, at the slow-NMOS corners
 devices:

@@ -95,13 +95,13 @@ The plan was reviewed against the specification before design work began, and ag
    * - 17
      - No row times the loop from the sequencer through the macro and back with real sequencer delays, so a late RPH can let RD capture the precharged value.
      - serious
-     - The flow must constrain the sequencer outputs and SO with the macro's measured delays, and the macro bench must take the routed output delays into its bridges. The flow is not built yet.
-     - pending (``flow``)
+     - The flow constrains each sequencer output and SO with the macro's delays measured in the macro bench at ss_cold and ff_cold, referred to the macro pin that uses them, and the macro and wake benches pass each output through its routed clock-to-output delay (doc/notes/loop-timing.md).
+     - flow bench, rows ``flow_setup`` and ``flow_hold``; macro bench at every corner
    * - 18
      - READY low in the wake-up cycle and commands served from the next edge disagree on whether the command at the edge after wake-up is served.
      - moderate
      - READY rises at the edge where SBY falls, so the command at the next edge sees READY high and is served.
-     - macro and wake benches; seq bench pending
+     - macro and wake benches; seq bench (row ``sequencer_bench``)
    * - 19
      - The hold bench took one stored state of a deliberately skewed cell, so the larger lobe could pass every goal while a stored 0 fails.
      - serious
@@ -150,8 +150,8 @@ The whole macro on its schematics was reviewed again after it wrote and read at 
    * - R6
      - A planted read-stack width slip trips no row, because the model is fitted to block simulations of the same netlist and the read is far inside its limit.
      - moderate
-     - The model and its planted fault are not built yet.
-     - signoff/pending (``model``, ``fault_circuit_model``)
+     - The planted model fault lengthens the last PMOS of the wordline drivers. It moves the model's read time with the read wordline's rise (0.655 ns to 0.737 ns at fs_cold) and misses write_pulse_width at fs_cold (0.20 ns) and ss_cold (-0.13 ns) against 0.3 ns through the write wordline.
+     - [[fault]] tests/faults/rowdec_driver_long.patch
    * - R7
      - CI took 48 minutes, most of it in the write-margin bench at about 35 s a sample.
      - moderate
@@ -171,4 +171,4 @@ The whole macro on its schematics was reviewed again after it wrote and read at 
      - A WPH made as the registered write enable ANDed with CLK glitches at the rising edge after a write cycle, and the last row is written again.
      - serious
      - The write enable is latched while CLK is low, as in a clock-gating cell, and WPH is the latch ANDed with CLK.
-     - macro bench, a write to row 9 followed by a cycle that only reads row 9; the sequencer's own bench is not built yet (signoff/pending, ``seq``)
+     - macro bench, a write to row 9 followed by a cycle that only reads row 9; seq bench, which fails on a WPH that rises while CLK is low or lasts no time (row ``sequencer_bench``)

@@ -30,13 +30,13 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Each row gives the figure of the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads) beside the figure with the bitcell and the foot controller extracted from their drawn layout and the rest on its schematics. The extracted figures come from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json), run of 2026-12-24 on a clean clone (`.ci/run`, 3,061 s). The schematic figures of the write and read benches come from `signoff sim signoff/tolrow.toml write read --schematic -j 3` and the schematic supply current from `signoff sim signoff/tolrow.toml macro --corner tt --schematic`, both on the same circuits. The mismatch and leakage benches were not run again on the schematic once the cells were drawn.
+Each row gives the figure of the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads) beside the figure with the bitcell and the foot controller extracted from their drawn layout and the rest on its schematics. The extracted figures come from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json), run of 2026-12-24 on a clean clone of commit 80e1a45 (`.ci/run`, 3,775 s). The schematic figures of the write and read benches come from `signoff sim signoff/tolrow.toml write read --schematic -j 3` and the schematic supply current from `signoff sim signoff/tolrow.toml macro --corner tt --schematic`, both on the same circuits. The mismatch and leakage benches were not run again on the schematic once the cells were drawn.
 
 | Row | Limit | Schematic | Extracted | Where | Status |
 |---|---|---|---|---|---|
 | Whole macro, bit errors (`function_typ`, `function`) | 0 | not run again | 0 at every corner | macro bench, five corners | met |
 | Wake-up from settled standby, bit errors (own row) | 0 | not run again | 0 at every corner; feet start at 201 mV (sf_hot) or more | wake bench | met |
-| Supply current, both ports at 100 MHz | 450 uA | 442.6 uA | 518.7 uA | macro bench, tt | missed |
+| Supply current, both ports at 100 MHz | 450 uA | 442.6 uA | 517.4 uA | macro bench, tt | missed |
 | Read access, RWL to SO | 2.5 ns | 0.47 ns worst (ss_cold) | 0.80 ns worst (ss_cold) | read bench | met |
 | Precharge from parked or read level (own rows) | 3 ns | 0.63 ns worst | 0.92 ns worst | read bench, ss_cold | met |
 | Write, WWL to 90 % or 10 % | 2.5 ns | 1.70 (tt), 2.31 (ss_cold), 1.14 (ff_cold), 2.22 (fs_cold), 2.25 ns (sf_hot) | 1.68 (tt), 2.98 (ss_cold), 1.11 (ff_cold), 2.81 (fs_cold), 2.24 ns (sf_hot) | write bench | missed at ss_cold and fs_cold, extracted |
@@ -52,11 +52,38 @@ Each row gives the figure of the schematic (leaf cells netlisted from xschem, th
 | Standby array leakage at 1.8 V (stretch) | 30 nA | not run again | 13.0 nA | leak bench, ff_cold, 85 C | met |
 | Whole macro in standby (own row) | 200 nA | not run again | 41.2 nA | leak bench, ff_cold, 85 C, 1.95 V | met |
 
-The write time and the write margin at the slow-NMOS corners, the all-ones standby ratio and the supply current miss their limits. signoff/pending lists each with its figure, and the notes in doc/notes give the causes: the write of a 1 through the single access device (write-inequality.md, drawn-cell-write-time.md), the junctions on the feet (all-ones-leakage.md) and the current of the write assist and the drawn bitlines (supply-current.md). The write margin reaches 100 mV at mean minus 4 sigma from 1.7 V at ss_cold and from 1.8 V at fs_cold. The model, the sequencer's own bench, reset test and flow are not built yet.
+The write time and the write margin at the slow-NMOS corners, the all-ones standby ratio and the supply current miss their limits. signoff/pending lists each with its figure, and the notes in doc/notes give the causes: the write of a 1 through the single access device (write-inequality.md, drawn-cell-write-time.md), the junctions on the feet (all-ones-leakage.md) and the current of the write assist and the drawn bitlines (supply-current.md). The write margin reaches 100 mV at mean minus 4 sigma from 1.7 V at ss_cold and from 1.8 V at fs_cold.
 
 The crossings of the operating ranges (ss, ff and fs at 1.6 V and 85 C) meet every row of the read, write and hold benches (doc/notes/crossings.md).
 
-CI wall time: 3,061 s (51 minutes) for the last full run of .ci/run on a clean clone with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at. Both configurations run in it, and the macro and wake benches at five corners take the largest share.
+### Model
+
+The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The figures below are model figures, from the model bench of the CI run named above and, for the margins and the lowest supply, from `make model` (2026-12-24), both on the schematics with the extracted bitcell and foot controller.
+
+| Corner | Read access, model | Read access, read deck | Error | Write margin at 1.6 V, model, mean (sigma) | Lowest supply for 100 mV at 4 sigma, model |
+|---|---|---|---|---|---|
+| tt | 0.434 ns | 0.459 ns | 5.6 % | 238.6 mV (13.7 mV) | 1.6 V |
+| ss_cold | 0.763 ns | 0.803 ns | 5.1 % | 43.5 mV (12.6 mV) | 1.8 V |
+| ff_cold | 0.285 ns | 0.301 ns | 5.3 % | 202.2 mV (13.3 mV) | 1.6 V |
+| fs_cold | 0.655 ns | 0.686 ns | 4.5 % | 28.2 mV (13.2 mV) | 1.8 V |
+| sf_hot | 0.485 ns | 0.512 ns | 5.3 % | 455.7 mV (15.2 mV) | 1.5 V |
+
+The model's mean write margin lies within 9 mV of the wmargin bench's at tt, ss_cold, ff_cold and fs_cold, and 43 mV above it at sf_hot (doc/model.md). The lowest supply is read on the model's grid of 1.5, 1.6, 1.7, 1.8, 1.9 and 1.95 V. At ss_cold the wmargin bench reaches 100 mV at 4 sigma from 1.7 V (100.6 mV with 50 samples), where the model gives 81 mV. Its bit-failure estimate and the figures against supply are in doc/datasheet.md.
+
+### Sequencer
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Sequencer testbench, failed checks (`sequencer_bench`) | 0 | 0 of 87,682 checks over 21,930 cycles | seq, Icarus Verilog |
+| Reset test, unknown outputs (`sequencer_reset`) | 0 | 0 in 998 samples of 46 outputs | seq_reset, Icarus Verilog |
+| Setup slack, worst of slow and fast, 5 % derate (`flow_setup`) | 0 ns | 0.462 ns (slow, WPH) | flow, routed |
+| Hold slack, worst of slow and fast, 5 % derate (`flow_hold`) | 0 ns | 0.210 ns (fast) | flow, routed |
+| Detailed route violations (`flow_routing`) | 0 | 0 | flow, routed |
+| Derate applied (`flow_derate`) | 5 % | 5 % | flow, routed |
+
+The sequencer's testbench (tests/seq/tolrow_seq_tb.sv) checks RD, COLL and READY every cycle against a cycle model of its own and fails on SBY high with WPH or RPH, over every command type and pair, collisions on every row, standby on each command type, one-cycle standby requests, resets in a write and a seeded random run. The reset test fails on any unknown output after reset from power-up and from resets in each phase. The flow (flow/run.sh) takes the sequencer through the kit's OpenROAD flow for sky130hd and times the routed design at the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its outputs and SO constrained with the macro's delays measured at ss_cold and ff_cold. The macro and wake benches pass each sequencer output through its routed clock-to-output delay (doc/notes/loop-timing.md).
+
+CI wall time: 3,775 s (63 minutes) for the last full run of .ci/run that completed, on a clean clone of commit 80e1a45 with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at; for its first 44 minutes the datasheet's sweeps (`make sweeps`, three jobs) ran beside it on the other three cores. The spec check of signoff/tolrow.toml took 3,126 s, most of it the macro bench, which takes 14 to 25 minutes a corner and, in the order of the locked rows, starts after the hold, write-margin and leakage benches, and the three faults of that configuration 540 s, most of it the write bench at five corners under the wordline-driver fault. The drawn row's configuration took under 2 minutes. Since that run the leakage bench runs its three patterns one after another on one array (2.5 GB a run in place of 7.5 GB, doc/notes/leak-bench-memory.md), and .ci/run sets its signoff jobs from the free memory, at most five. Three later runs of .ci/run were cut short in their signoff step when the machine was restarted: two on clean clones of commit 99d425b with seven jobs, and one on commit bb3abfe with five jobs, about 11 minutes into signoff; the least free memory logged in them was 13.4 GB, 19.1 GB and 14.5 GB, and the cause of the restarts was not found. The drawn row's configuration follows.
 
 ## Layout
 
@@ -91,9 +118,18 @@ The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.p
 |---|---|---|---|---|---|
 | Row write time, extracted row (limit 2.5 ns) | 2.20 ns | 2.99 ns | 2.19 ns | 2.85 ns | 2.09 ns |
 
-These come from the `signoff run` of signoff/tolrow_row.toml that .ci/run makes, run of 2026-12-24 on a clean clone (`.ci/run`, 3,061 s).
+These come from the `signoff run` of signoff/tolrow_row.toml that .ci/run makes, run of 2026-12-24 on a clean clone of commit 80e1a45 (`.ci/run`, 3,775 s).
 
-Two faults are planted in copies of the project. tests/faults/foot_drain_on_vss.patch drops the shared drain of the foot's ground and assist switches onto the VSS track, and LVS catches it. tests/faults/rsense_precharge_narrow.patch draws the precharge device of tolrow_rsense at the minimum width, and the read bench misses precharge_time at ss_cold (3.18 ns against 3 ns).
+Four faults are planted in copies of the project, each a [[fault]] of the two configurations.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/foot_drain_on_vss.patch | the shared drain of the foot's ground and assist switches drawn on the VSS track | LVS of tolrow_row |
+| tests/faults/rsense_precharge_narrow.patch | the precharge device of tolrow_rsense at the minimum width | precharge_time at ss_cold, 3.18 ns against 3 ns |
+| tests/faults/rowdec_driver_long.patch | the last PMOS of every wordline driver 0.35 um long, the length of the decoder's standby header | write_pulse_width at fs_cold (0.20 ns) and ss_cold (-0.13 ns) against 0.3 ns in the CI run; it moves the model's read access time at fs_cold from 0.655 ns to 0.737 ns |
+| tests/faults/seq_standby_early.patch | SBY registered straight from STBY, one edge early | sequencer_bench, 1,083 failed checks |
+
+The two circuit faults both move the model, because the model's blocks simulate the same netlist: the narrow precharge device takes junction off the read bitline (model read access 0.763 ns to 0.749 ns at ss_cold), and the long driver slows the read wordline. The figures that the faults miss by come from the faults check of the CI run named above; the model figures of the slips come from single trial runs at the corner named (`signoff sim` on a patched copy, 2026-12-24).
 
 ## Use
 
@@ -115,6 +151,10 @@ build the leaf netlists and the sequencer, then run the main job and the tests. 
 | `make crossings` | the read, write and hold benches at ss, ff and fs with 1.6 V and 85 C, outside sign-off |
 | `make wmargin-supply` | the write margin at 1.7 V, 1.8 V and 1.95 V on ss_cold and fs_cold, 50 samples each, outside sign-off |
 | `make devices` | the write devices' thresholds and currents at the slow-NMOS corners |
+| `make model` | the model bench at every corner and at ff_cold from -40 C to 85 C, a table for each corner, and build/model/model.json |
+| `make datasheet` | doc/datasheet.md and its plots in doc/plots, from the last `signoff run` (SIGNOFF_RUN), the sweeps and the model |
+| `make sweeps` | the datasheet's sweeps: read and write against supply, hold and write margin against supply (20 samples), standby against temperature, and the read with the published boost |
+| `make seq`, `make seq-reset` | the sequencer's self-checking testbench and its reset test in Icarus Verilog |
 
 A missing tool, or a VDD outside 1.5 V to 1.95 V, stops a target with an error.
 
@@ -147,7 +187,8 @@ A read of the row written in the same cycle is not served: its wordline stays lo
 | spice/ | tolrow_row (hand-written); tolrow_array and tolrow_macro, typed out by spice/generate.py |
 | layout/ | the Magic script of the row and the script that renders its picture |
 | rtl/ | the sequencer |
+| model/ | the Python model, its block simulations, its bench and its tables |
 | benches/ | ngspice decks, the scripts that type out the generated ones, and the bit-error counter |
-| tests/ | tests of the project's own scripts; tests/cases holds the generated bench vectors and tests/faults the planted faults |
-| doc/ | the design review table, design notes and the picture of the drawn row |
+| tests/ | tests of the project's own scripts; tests/seq holds the sequencer's testbench and reset test, tests/cases the generated bench vectors and tests/faults the planted faults |
+| doc/ | the design review table, the model's description (model.md), design notes and the picture of the drawn row |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
