@@ -21,9 +21,12 @@ LAST_WRITE_ROW = 5
 LAST_READ_ROW = 10
 LAST_WORD = 0xAAAA
 
-# grounded until SWITCH, then standby until STOP (seconds)
+# grounded until SWITCH, then standby until STOP (seconds); each run goes on to END, so that STOP is read
+# between two regular steps: the last step, shortened to land on the end, turns the stored nodes'
+# rounding into capacitor currents of a few per cent of the 0.1 nA that the array draws at -40 C
 SWITCH = 20e-6
 STOP = 100e-3
+END = 105e-3
 
 
 def bus(prefix, indices, tag):
@@ -167,7 +170,7 @@ def control():
         if number:
             # alterparam and reset read the netlist again, with the initial conditions of this pattern
             lines += [f"alterparam pattern_even={even}", f"alterparam pattern_odd={odd}", "reset"]
-        lines += [f"tran 1n {STOP:g} 0 {STOP / 200:g} uic"]
+        lines += [f"tran 1n {END:g} 0 {STOP / 200:g} uic"]
         lines += measures(pattern)
     lines += ["", "if const.failed eq 0"]
     for name, _, _ in PATTERNS:
@@ -203,8 +206,10 @@ def deck():
     lines += [f"* one array, which holds each pattern in turn; the first is {first[0]}",
               f".param pattern_even={first[1]} pattern_odd={first[2]}"]
     lines += copy() + [""]
-    lines += ["* leakage currents are far below the default gmin, and the trapezoidal rule rings on them",
-              ".option gmin=1e-15 method=gear",
+    lines += ["* leakage currents are far below the default gmin, and the trapezoidal rule rings on them;",
+              "* at -40 C the array draws about 0.1 nA, so the default abstol of 1 pA leaves a few per cent",
+              "* of noise on each supply current",
+              ".option gmin=1e-15 method=gear abstol=1e-15",
               ".csparam supply={vdd}", ""]
     lines += control()
     lines += [".end"]

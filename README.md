@@ -30,7 +30,7 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Each row gives the figure of the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads) beside the figure with the bitcell and the foot controller extracted from their drawn layout and the rest on its schematics. The extracted figures come from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json), run of 2026-12-24 on a clean clone of commit 80e1a45 (`.ci/run`, 3,775 s). The schematic figures of the write and read benches come from `signoff sim signoff/tolrow.toml write read --schematic -j 3` and the schematic supply current from `signoff sim signoff/tolrow.toml macro --corner tt --schematic`, both on the same circuits. The mismatch and leakage benches were not run again on the schematic once the cells were drawn.
+Each row gives the figure of the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads) beside the figure with the bitcell and the foot controller extracted from their drawn layout and the rest on its schematics. The extracted figures come from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json), run of 2026-12-25 on a clean clone of commit d0f919f (`.ci/run`, 3,732 s). The schematic figures of the write and read benches come from `signoff sim signoff/tolrow.toml write read --schematic -j 3` and the schematic supply current from `signoff sim signoff/tolrow.toml macro --corner tt --schematic`, both on the same circuits. The mismatch and leakage benches were not run again on the schematic once the cells were drawn.
 
 | Row | Limit | Schematic | Extracted | Where | Status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The crossings of the operating ranges (ss, ff and fs at 1.6 V and 85 C) meet eve
 
 ### Model
 
-The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The figures below are model figures, from the model bench of the CI run named above and, for the margins and the lowest supply, from `make model` (2026-12-24), both on the schematics with the extracted bitcell and foot controller.
+The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The figures below are model figures, from the model bench of the CI run named above and, for the margins and the lowest supply, from `make model` (2026-12-25), both on the schematics with the extracted bitcell and foot controller.
 
 | Corner | Read access, model | Read access, read deck | Error | Write margin at 1.6 V, model, mean (sigma) | Lowest supply for 100 mV at 4 sigma, model |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The model's mean write margin lies within 9 mV of the wmargin bench's at tt, ss_
 
 The sequencer's testbench (tests/seq/tolrow_seq_tb.sv) checks RD, COLL and READY every cycle against a cycle model of its own and fails on SBY high with WPH or RPH, over every command type and pair, collisions on every row, standby on each command type, one-cycle standby requests, resets in a write and a seeded random run. The reset test fails on any unknown output after reset from power-up and from resets in each phase. The flow (flow/run.sh) takes the sequencer through the kit's OpenROAD flow for sky130hd and times the routed design at the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its outputs and SO constrained with the macro's delays measured at ss_cold and ff_cold. The macro and wake benches pass each sequencer output through its routed clock-to-output delay (doc/notes/loop-timing.md).
 
-CI wall time: 3,775 s (63 minutes) for the last full run of .ci/run that completed, on a clean clone of commit 80e1a45 with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at; for its first 44 minutes the datasheet's sweeps (`make sweeps`, three jobs) ran beside it on the other three cores. The spec check of signoff/tolrow.toml took 3,126 s, most of it the macro bench, which takes 14 to 25 minutes a corner and, in the order of the locked rows, starts after the hold, write-margin and leakage benches, and the three faults of that configuration 540 s, most of it the write bench at five corners under the wordline-driver fault. The drawn row's configuration took under 2 minutes. Since that run the leakage bench runs its three patterns one after another on one array (2.5 GB a run in place of 7.5 GB, doc/notes/leak-bench-memory.md), and .ci/run sets its signoff jobs from the free memory, at most five. Three later runs of .ci/run were cut short in their signoff step when the machine was restarted: two on clean clones of commit 99d425b with seven jobs, and one on commit bb3abfe with five jobs, about 11 minutes into signoff; the least free memory logged in them was 13.4 GB, 19.1 GB and 14.5 GB, and the cause of the restarts was not found. The drawn row's configuration follows.
+CI wall time: 3,732 s (62 minutes) for the run of .ci/run on a clean clone of commit d0f919f with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at; for its first 47 minutes `make model` and the datasheet's sweeps (`make sweeps`), three jobs in all, ran beside it on the other three cores. The spec check of signoff/tolrow.toml took 3,047 s, most of it the macro bench, which took 16 to 26 minutes a corner and, in the order of the locked rows, starts after the hold, write-margin and leakage benches, and the three faults of that configuration 560 s, most of it the write bench at five corners under the wordline-driver fault, one run at a time. Each macro run held 2.7 GB; the least free memory, 4.5 GB, came when the five macro runs met the sweeps' write runs. Earlier runs of .ci/run on the same sources, on commits that were not kept, were cut short when their machine was restarted, some minutes into the signoff step; the cause was not found. Since the run of d0f919f the leakage bench reads its standby currents between two regular time steps (doc/notes/leak-bench-last-step.md); at ff_cold, 85 C its figures moved by less than 0.1 %. The drawn row's configuration follows.
 
 ## Layout
 
@@ -118,7 +118,7 @@ The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.p
 |---|---|---|---|---|---|
 | Row write time, extracted row (limit 2.5 ns) | 2.20 ns | 2.99 ns | 2.19 ns | 2.85 ns | 2.09 ns |
 
-These come from the `signoff run` of signoff/tolrow_row.toml that .ci/run makes, run of 2026-12-24 on a clean clone of commit 80e1a45 (`.ci/run`, 3,775 s).
+These come from the `signoff run` of signoff/tolrow_row.toml that .ci/run makes, run of 2026-12-25 on a clean clone of commit d0f919f (`.ci/run`, 3,732 s).
 
 Four faults are planted in copies of the project, each a [[fault]] of the two configurations.
 

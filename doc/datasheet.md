@@ -63,7 +63,7 @@ When STBY is first seen high, the command registered at that edge is still serve
 
 ## Specification
 
-Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its figure at each corner. The figures of the rows marked tolrow come from clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow), and those marked tolrow_row from clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow_row). The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their extracted layout and every other block from its schematic ("schematic, extracted bitcell and foot controller"). A row is taken at the supply and temperature of each corner unless its name gives others. Where a row takes samples, the figure is the lowest sample at that corner. n/a marks a corner at which the specification states no row.
+Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its figure at each corner. The figures of the rows marked tolrow come from clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow), and those marked tolrow_row from clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow_row). The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their extracted layout and every other block from its schematic ("schematic, extracted bitcell and foot controller"). A row is taken at the supply and temperature of each corner unless its name gives others. Where a row takes samples, the figure is the lowest sample at that corner. n/a marks a corner at which the specification states no row.
 
 | Row | Limit | tt | ss_cold | ff_cold | fs_cold | sf_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.tom
 | `wmargin_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 11.92 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `wmargin_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | n/a | 412.5 mV | schematic, extracted bitcell and foot controller | tolrow | met |
 | `wmargin_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 11.15 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6773 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6768 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `standby_leakage_30na` (1.8 V, 85 C), stretch | at most 30 nA | n/a | n/a | 13.05 nA | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `hold_1v5` (1.5 V, lowest of 50 samples), stretch | at least 0 mV | 379.7 mV | 417.4 mV | 370.5 mV | 434.5 mV | 328.6 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `function_typ` | at most 0 | 0 | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
@@ -119,7 +119,7 @@ The margins are judged at mean minus 4 sigma through the goals below, from the m
 | `wmargin_4sigma_fs_cold_mv` | wmargin_mean_fs_cold - 4 * wmargin_sigma_fs_cold | at least 100 mV | -10.95 mV | missed, pending |
 | `wmargin_4sigma_sf_hot_mv` | wmargin_mean_sf_hot - 4 * wmargin_sigma_sf_hot | at least 100 mV | 367.9 mV | met |
 
-The drawn row passes DRC (no violation) and LVS (129 devices and 39 ports match) in clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow_row).
+The drawn row passes DRC (no violation) and LVS (129 devices and 39 ports match) in clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow_row).
 
 Rows that are not met are listed in signoff/pending with their causes:
 
@@ -138,11 +138,11 @@ The write margin rows miss at ss_cold and fs_cold at 1.6 V, because a 1 reaches 
 
 | Corner | Supply | Mean | Sigma | Mean - 4 sigma | Run |
 |---|---|---|---|---|---|
-| ss_cold | 1.6 V | 47.1 mV | 11.8 mV | -0.3 mV | clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow) |
+| ss_cold | 1.6 V | 47.1 mV | 11.8 mV | -0.3 mV | clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow) |
 | ss_cold | 1.7 V | 147.5 mV | 11.7 mV | 100.6 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | ss_cold | 1.8 V | 235.0 mV | 11.5 mV | 188.9 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | ss_cold | 1.95 V | 360.8 mV | 11.3 mV | 315.6 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
-| fs_cold | 1.6 V | 36.7 mV | 11.9 mV | -10.9 mV | clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow) |
+| fs_cold | 1.6 V | 36.7 mV | 11.9 mV | -10.9 mV | clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow) |
 | fs_cold | 1.7 V | 127.4 mV | 11.8 mV | 80.1 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | fs_cold | 1.8 V | 214.2 mV | 11.7 mV | 167.5 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | fs_cold | 1.95 V | 341.5 mV | 11.5 mV | 295.7 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
@@ -185,25 +185,25 @@ Each cell gives the mean, the sigma and the mean minus 4 sigma in mV, from 20 mi
 |---|---|---|---|
 | Array in standby (`standby_leakage_30na`, stretch) | 13.05 nA | at most 30 nA | ff_cold, 85 C, 1.8 V |
 | Whole macro in standby (`standby_macro`) | 41.24 nA | at most 200 nA | ff_cold, 85 C, 1.95 V |
-| Array standby over grounded feet (`standby_leakage_ratio`) | 0.6773 | at most 0.5 | ff_cold, 85 C, 1.95 V, worst pattern |
+| Array standby over grounded feet (`standby_leakage_ratio`) | 0.6768 | at most 0.5 | ff_cold, 85 C, 1.95 V, worst pattern |
 
-These come from clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow) with the extracted bitcell and foot controller. The whole macro counts the array, the foot controllers, the column periphery, the pulse generator, the row decoders and the input buffers.
+These come from clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow) with the extracted bitcell and foot controller. The whole macro counts the array, the foot controllers, the column periphery, the pulse generator, the row decoders and the input buffers.
 
 | Pattern | Array, standby | Array, grounded feet | Ratio | Feet | Whole macro |
 |---|---|---|---|---|---|
-| all ones | 2.146 nA | 3.169 nA | 0.6773 | 60.51 mV | 28.8 nA |
-| all zeros | 14.59 nA | 94.94 nA | 0.1537 | 274.9 mV | 41.24 nA |
-| checkerboard | 8.941 nA | 49.06 nA | 0.1823 | 245.1 mV | 35.59 nA |
+| all ones | 2.144 nA | 3.168 nA | 0.6768 | 60.51 mV | 28.8 nA |
+| all zeros | 14.59 nA | 94.95 nA | 0.1537 | 274.9 mV | 41.24 nA |
+| checkerboard | 8.94 nA | 49.06 nA | 0.1822 | 245.1 mV | 35.59 nA |
 
-The patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every cell holding a 1 the cells leak little into the feet, and the reverse junctions on the feet sink about as much, so the feet rise only to 60.51 mV and the ratio is 0.6773.
+The patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every cell holding a 1 the cells leak little into the feet, and the reverse junctions on the feet sink about as much, so the feet rise only to 60.51 mV and the ratio is 0.6768.
 
 ![Standby current against temperature](plots/leak_temperature.png)
 
 | Temperature | Array, standby | Array, grounded feet | Ratio | Whole macro | Run |
 |---|---|---|---|---|---|
-| -40 C | 0.161 nA | 1.06 nA | 0.2042 | 0.5764 nA | `make sweep-leak`, build/sweep/leak-ff_cold--40, 2026-12-24 |
-| 27 C | 0.7742 nA | 5.347 nA | 0.3569 | 1.88 nA | `make sweep-leak`, build/sweep/leak-ff_cold-27, 2026-12-24 |
-| 85 C | 14.59 nA | 94.94 nA | 0.6773 | 41.24 nA | `make sweep-leak`, build/sweep/leak-ff_cold-85, 2026-12-24 |
+| -40 C | 0.1599 nA | 1.062 nA | 0.2024 | 0.5755 nA | `make sweep-leak`, build/sweep/leak-ff_cold--40, 2026-12-25 |
+| 27 C | 0.7737 nA | 5.345 nA | 0.3564 | 1.879 nA | `make sweep-leak`, build/sweep/leak-ff_cold-27, 2026-12-25 |
+| 85 C | 14.59 nA | 94.94 nA | 0.6763 | 41.24 nA | `make sweep-leak`, build/sweep/leak-ff_cold-85, 2026-12-25 |
 
 At each temperature the array currents are those of the pattern with the highest standby current, and the ratio and the whole macro are the highest of the three patterns (ff, 1.95 V, schematic, extracted bitcell and foot controller).
 
@@ -215,14 +215,14 @@ M12 stays on the row's VL2. A first form of the deck put M12 on the boosted foot
 
 | Corner | Without boost | With boost | Cost | Cost, share | Read-1 bitline, lowest with boost | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.4469 ns | 0.2624 ns | 0.1846 ns | 41 % | 54 % | `make read-boost`, build/sweep/boost-tt, 2026-12-24 |
-| ss_cold | 0.7806 ns | 0.3592 ns | 0.4213 ns | 54 % | 90 % | `make read-boost`, build/sweep/boost-ss_cold, 2026-12-24 |
+| tt | 0.4469 ns | 0.2624 ns | 0.1846 ns | 41 % | 54 % | `make read-boost`, build/sweep/boost-tt, 2026-12-25 |
+| ss_cold | 0.7806 ns | 0.3592 ns | 0.4213 ns | 54 % | 90 % | `make read-boost`, build/sweep/boost-ss_cold, 2026-12-25 |
 
 ## Bit failures against supply
 
 ![Bit-failure estimate against supply, from the model](plots/failure_supply.png)
 
-These figures come from the model (build/model/model.json, run of 2026-12-24), not from a simulation. They are the model's estimates of the probability that one cell fails and that the macro of 256 cells holds a failing cell.
+These figures come from the model (build/model/model.json, run of 2026-12-25), not from a simulation. They are the model's estimates of the probability that one cell fails and that the macro of 256 cells holds a failing cell.
 
 | Corner | Condition | Read access, model | Read access, read bench | Error | Hold margin at 1.6 V, mean (sigma) | Write margin at 1.6 V, mean (sigma) | Array standby, checkerboard |
 |---|---|---|---|---|---|---|---|
@@ -242,18 +242,18 @@ The drawn row is sixteen bitcells and their foot controller, 78.2 um by 5.5 um, 
 
 ## Runs
 
-- Sign-off figures: clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow), report of 2026-12-24, verdict OPEN.
-- Drawn row: clean-clone CI run of 2026-12-24 at commit 80e1a45 (build/signoff/tolrow_row), report of 2026-12-24, verdict OPEN.
-- read-tt: `make sweep-access`, build/sweep/read-tt, run of 2026-12-24
-- read-ss_cold: `make sweep-access`, build/sweep/read-ss_cold, run of 2026-12-24
-- write-tt: `make sweep-access`, build/sweep/write-tt, run of 2026-12-24
-- write-ss_cold: `make sweep-access`, build/sweep/write-ss_cold, run of 2026-12-24
-- hold-tt: `make sweep-margins`, build/sweep/hold-tt, run of 2026-12-24
-- hold-ss_cold: `make sweep-margins`, build/sweep/hold-ss_cold, run of 2026-12-24
-- wmargin-tt: `make sweep-margins`, build/sweep/wmargin-tt, run of 2026-12-24
-- wmargin-ss_cold: `make sweep-margins`, build/sweep/wmargin-ss_cold, run of 2026-12-24
-- leak at -40 C: `make sweep-leak`, build/sweep/leak-ff_cold--40, run of 2026-12-24
-- leak at 27 C: `make sweep-leak`, build/sweep/leak-ff_cold-27, run of 2026-12-24
-- leak at 85 C: `make sweep-leak`, build/sweep/leak-ff_cold-85, run of 2026-12-24
-- boost-tt: `make read-boost`, build/sweep/boost-tt, run of 2026-12-24
-- boost-ss_cold: `make read-boost`, build/sweep/boost-ss_cold, run of 2026-12-24
+- Sign-off figures: clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow), report of 2026-12-25, verdict OPEN.
+- Drawn row: clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow_row), report of 2026-12-25, verdict OPEN.
+- read-tt: `make sweep-access`, build/sweep/read-tt, run of 2026-12-25
+- read-ss_cold: `make sweep-access`, build/sweep/read-ss_cold, run of 2026-12-25
+- write-tt: `make sweep-access`, build/sweep/write-tt, run of 2026-12-25
+- write-ss_cold: `make sweep-access`, build/sweep/write-ss_cold, run of 2026-12-25
+- hold-tt: `make sweep-margins`, build/sweep/hold-tt, run of 2026-12-25
+- hold-ss_cold: `make sweep-margins`, build/sweep/hold-ss_cold, run of 2026-12-25
+- wmargin-tt: `make sweep-margins`, build/sweep/wmargin-tt, run of 2026-12-25
+- wmargin-ss_cold: `make sweep-margins`, build/sweep/wmargin-ss_cold, run of 2026-12-25
+- leak at -40 C: `make sweep-leak`, build/sweep/leak-ff_cold--40, run of 2026-12-25
+- leak at 27 C: `make sweep-leak`, build/sweep/leak-ff_cold-27, run of 2026-12-25
+- leak at 85 C: `make sweep-leak`, build/sweep/leak-ff_cold-85, run of 2026-12-25
+- boost-tt: `make read-boost`, build/sweep/boost-tt, run of 2026-12-25
+- boost-ss_cold: `make read-boost`, build/sweep/boost-ss_cold, run of 2026-12-25

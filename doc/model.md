@@ -41,7 +41,7 @@ Leakage. The array is 16 rows, each with its foot controller, standing by or wit
 
 ## Agreement
 
-The model bench's figures at each corner (make model, 2026-12-24, extracted bitcell and foot controller, every other block from its schematic) follow.
+The model bench's figures at each corner (make model, 2026-12-25, extracted bitcell and foot controller, every other block from its schematic) follow.
 
 | Corner | Read, model (ns) | Read, read deck (ns) | Error (%) | Write margin at 1.6 V, model (mV) | Write margin, wmargin bench in CI (mV) |
 |---|---|---|---|---|---|
