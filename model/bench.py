@@ -36,8 +36,7 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
 
     try:
-        values = blocks.measure(folder / "blocks", header, netlist, vdd, temp)
-        parameters = tolrow_model.Parameters.load(folder / "blocks")
+        parameters = blocks.measure(folder / "blocks", header, netlist, vdd, temp)
         simulated = read_deck(folder, header, netlist)
     except (blocks.BlockError, tolrow_model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -49,7 +48,7 @@ def main():
     figures["read_access_sim_ns"] = 1e9 * simulated
     figures["read_error_pct"] = error
     figures["corner"] = os.environ.get("SIGNOFF_CORNER", "")
-    figures["supply"] = tolrow_model.supply_figures(parameters, values["supplies"])
+    figures["supply"] = tolrow_model.supply_figures(parameters, parameters.values["supplies"])
     (folder / "model.json").write_text(json.dumps(figures, indent=1))
 
     print(f"t_model_ns = {1e9 * predicted:.5g}")

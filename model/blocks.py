@@ -394,7 +394,7 @@ def row_feet(folder, header, netlist):
 
 
 def measure(folder, header, netlist, vdd, temp):
-    """Every block simulation of the model, as one parameter set."""
+    """Every block simulation of the model, as one parameter set, also written to the folder for the record."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     devices = bitcell_devices(Path(netlist).read_text())
@@ -423,4 +423,4 @@ def measure(folder, header, netlist, vdd, temp):
     values["slopes"] = slopes
     values["sense"] = sense_delay(folder, header, netlist, slopes, values["trip"])
     (folder / "parameters.json").write_text(json.dumps(values, indent=1))
-    return values
+    return Parameters(values, tables)
