@@ -386,13 +386,13 @@ def supply_points(sweep, bench, corner, key):
             raise InputError(f"{path}: no such file")
         with open(path, errors="replace") as handle:
             errors = [line.strip() for line in handle if line.startswith("error:")]
-        figures = read_printed(path)
-        if key in figures and not errors:
-            points.append((vdd, figures[key], []))
-        elif errors:
+        if errors:
             points.append((vdd, None, errors))
-        else:
+            continue
+        figures = read_printed(path)
+        if key not in figures:
             raise InputError(f"{path}: no {key} and no error")
+        points.append((vdd, figures[key], []))
     return points
 
 

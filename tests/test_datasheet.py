@@ -128,6 +128,17 @@ def test_failed_supply_is_kept_as_a_failure(tmp_path):
     assert points[1] == (1.6, 1.875, [])
 
 
+def test_failed_supply_without_figures_is_kept_as_a_failure(tmp_path):
+    for vdd in datasheet.SUPPLIES:
+        run = tmp_path / "spec" / "read" / f"tt_vdd_{datasheet.number(vdd)}"
+        run.mkdir(parents=True)
+        text = "error: no crossing\n" if vdd == 1.95 else f"t_access_ns = {1 / vdd:.4f}\n"
+        (run / "run.log").write_text(text)
+    points = datasheet.supply_points({"folder": str(tmp_path)}, "read", "tt", "t_access_ns")
+    assert points[-1] == (1.95, None, ["error: no crossing"])
+    assert points[0] == (1.5, 0.6667, [])
+
+
 def test_margin_points_keep_the_sweep_corner(tmp_path):
     path = write(tmp_path, HEADER
                  + 'hold_mean_tt,"tt vdd=1.6, mean of 20 samples",419.7,mV,configured\n'
