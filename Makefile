@@ -64,9 +64,8 @@ pex: build
 	signoff run signoff/tolrow_row.toml -j 2
 	signoff sim $(CONFIG) write read --corner tt -j 2 --out build/sim_pex
 
-# regenerates the committed netlists and bench vectors from their scripts
+# regenerates the committed bench decks and vectors from their scripts
 generated:
-	$(PYTHON) spice/generate.py
 	$(PYTHON) benches/macro_vectors.py
 	$(PYTHON) benches/leak_deck.py
 	$(PYTHON) benches/write_deck.py

@@ -103,9 +103,10 @@ Xo15 WBLO VSS RBLO RWL15 VSS VSS VDD VSS tolrow_bitcell
 rwblz WBLZ VDD 1
 rwblo WBLO VSS 1
 
-* bitline wire, 16 rows at an estimated 5 um pitch plus 10 um to the sense, metal2 at 0.12 fF/um
-crblz RBLZ VSS 11f
-crblo RBLO VSS 11f
+* bitline spine, 10 um of metal2 from the array to the sense at 0.12 fF/um; the drawn cells carry
+* the bitline across the column
+crblz RBLZ VSS 1.2f
+crblo RBLO VSS 1.2f
 
 Xsz PRE_B SBY RBLZ SOZ VDD VSS tolrow_rsense
 Xso PRE_B SBY RBLO SOO VDD VSS tolrow_rsense

@@ -8,7 +8,7 @@ The Python model (model/tolrow_model.py) predicts the read access time, the hold
 |---|---|---|
 | devices | each bitcell device alone, at the width and length found in the netlist by its connections | drain current over gate, drain and source voltage (NMOS, body at ground) or over source-gate and source-drain voltage (PMOS) |
 | thresholds | 40 copies of each bitcell device with the kit's mismatch switched on | threshold at 100 nA x W/L and its sigma |
-| column | 16 bitcells, the sense stage and the read bench's 11 fF of bitline wire, the bitline ramped from the supply to ground | charge drawn out of the bitline against its voltage |
+| column | 16 bitcells, the sense stage and the read bench's 1.2 fF bitline spine (the drawn cells carry the rest of the bitline), the bitline ramped from the supply to ground | charge drawn out of the bitline against its voltage |
 | trip | tolrow_rsense, bitline swept | bitline level at which the sense node stands at half the supply |
 | wordline | tolrow_rowdec into one tolrow_row, phase input through a kit buffer | 10 % to 90 % rise of the read wordline |
 | sense | tolrow_rsense into its output buffer, bitline ramped at the slope that the model gives at the trip point | delay from the trip point to SO at half swing |
