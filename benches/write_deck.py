@@ -40,6 +40,13 @@ BOTTOM_MV = -448
 TOP_MV = 576
 HALVINGS = 9
 
+# each trial after the first ends this long after its wordline falls, as the slowest corner's does
+CHECK_AFTER_NS = 1.1
+
+# bitline wire: the spine from the array to the driver, and the drawn cell's own metal2
+SPINE_FF = 1.2
+CELL_WBL_FF = 1.42
+
 def level(value):
     return "{vdd}" if value else "0"
 
@@ -141,15 +148,15 @@ def circuit(wordline, start, lumped=False):
         for row in range(16):
             if row != ROW:
                 lines += [f"xc{row}_{bit} WBL{bit} WWL{row} VDD VSS VSS VSS VDD VSS tolrow_bitcell" for bit in BITS]
-    lines += [
-        "",
-        "* wire loads",
-        "* bitline: 16 rows at a 4 um pitch and 10 um to the driver, metal2 at 0.12 fF/um",
-    ]
-    lines += [f"cwbl{bit} WBL{bit} VSS 9f" for bit in BITS]
-    if not lumped:
-        lines += ["* wordlines of the other rows, 48 um of strapped poly as in tolrow_row"]
-        lines += [f"cwwl{row} WWL{row} VSS 6f" for row in range(16) if row != ROW]
+    lines += ["", "* wire loads"]
+    if lumped:
+        lines += ["* bitline: 10 um of metal2 from the array to the driver at 0.12 fF/um, and the metal2 of the",
+                  f"* 15 lumped rows, {CELL_WBL_FF:g} fF a cell as extracted from the drawn bitcell"]
+        lines += [f"cwbl{bit} WBL{bit} VSS {SPINE_FF + 15 * CELL_WBL_FF:.3g}f" for bit in BITS]
+    else:
+        lines += ["* bitline: 10 um of metal2 from the array to the driver at 0.12 fF/um; the drawn cells carry",
+                  "* the bitline across the column and the wordlines along the rows"]
+        lines += [f"cwbl{bit} WBL{bit} VSS {SPINE_FF:g}f" for bit in BITS]
     lines += [
         "* spines across 16 columns as in the macro, and on VLW the drains of 15 idle foot switches at about",
         "* 0.5 fF each",
@@ -369,32 +376,6 @@ def write_deck():
     return lines
 
 
-def bisection(cell, node, writes, top):
-    """Control lines that narrow the drop bracket [BOTTOM_MV, top] for one cell to its last writing level."""
-    return [
-        f"set low = {BOTTOM_MV / 1000:g}",
-        f"set high = {top}",
-        f"repeat {HALVINGS}",
-        "  let drop = ($low + $high)/2",
-        "  set trial = \"$&drop\"",
-        "  let level = vsup - drop",
-        "  alter vwwl dc = $&level",
-        "  tran 100p $t_stop",
-        f"  meas tran a_end find {node} at=$t_check",
-        f"  if a_end {writes}",
-        "    set low = $trial",
-        "  else",
-        "    set high = $trial",
-        "  end",
-        "  destroy all",
-        "end",
-        f"let margin_{cell} = 1e3*$low",
-        f"set margin_{cell} = \"$&margin_{cell}\"",
-        f"let edge_{cell} = ($low lt {BOTTOM_MV / 1000 + 0.0021:g}) or ($high gt {TOP_MV / 1000 - 0.0021:g})",
-        f"set edge_{cell} = \"$&edge_{cell}\"",
-    ]
-
-
 def margin_deck():
     one = f"v(xrow.xbit{BIT}.a)"
     zero = f"v(xrow.xbit{ZERO_BIT}.a)"
@@ -420,55 +401,74 @@ def margin_deck():
         "",
     ]
     lines += circuit("WWLT", restore, lumped=True)
-    lines += [
-        "",
-        ".csparam vsup={vdd}",
-        f".save {one} {zero}",
-        ".options klu",
-        "",
+    lines += ["", ".csparam vsup={vdd}", f".save {one} {zero} v(WWLT)", ".options klu", ""]
+    return lines + margin_search(one, zero, "WWLT", stop)
+
+
+def margin_search(one, zero, wordline, stop):
+    """Control lines that bisect the wordline drop at which both cells still write, on VWWL and 'vsup'."""
+    return [
         ".control",
         "* Each trial writes the one 1 word once from the stored inverse, which .ic sets again at the start of",
-        "* every transient. A cell that writes at a level has written at every higher one.",
+        "* every transient. A cell that writes at a level has written at every higher one, so one bisection on",
+        "* the 1 and the 0 together finds the row's margin, the smaller of the two.",
         "let half = 0.5*vsup",
+        "let off = 0.1*vsup",
         "set half = \"$&half\"",
+        "set off = \"$&off\"",
         f"set t_check = {stop - 0.05:g}n",
         f"set t_stop = {stop:g}n",
+        "set timed = 0",
+        f"set low = {BOTTOM_MV / 1000:g}",
+        f"set high = {TOP_MV / 1000:g}",
+        f"repeat {HALVINGS}",
+        "  let drop = ($low + $high)/2",
+        "  set trial = \"$&drop\"",
+        "  let level = vsup - drop",
+        "  alter vwwl dc = $&level",
+        "  tran 100p $t_stop",
         "",
-        f"* the 1 into bit {BIT}",
-    ]
-    lines += bisection("one", one, "> $half", TOP_MV / 1000)
-    lines += [
-        "",
-        f"* the 0 into bit {ZERO_BIT}, bisected only below the margin of the 1, since the row's margin is the",
-        "* smaller of the two",
-        "set one_low = $low",
-        "let level = vsup - $one_low",
-        "alter vwwl dc = $&level",
-        "tran 100p $t_stop",
-        f"meas tran a_end find {zero} at=$t_check",
-        "if a_end < $half",
-        "  set margin_zero = $margin_one",
-        "  set edge_zero = 0",
-        "  set zero_known = 0",
-        "else",
+        "  * The first trial runs to the end of the slowest pulse. Each trial after it stops 1.1 ns after the",
+        "  * wordline has fallen below 10 %, as the first trial at ss_cold does, because the level does not move",
+        "  * the pulse's timing.",
+        "  if $timed = 0",
+        "    let wwl_low = -1",
+        f"    meas tran wwl_low when v({wordline})=$off fall=1",
+        "    if wwl_low < 0",
+        "      echo \"error: the wordline did not fall in the first trial\"",
+        "      quit 1",
+        "    end",
+        f"    let check = wwl_low + {CHECK_AFTER_NS:g}e-9",
+        f"    if check > {stop - 0.05:g}e-9",
+        f"      let check = {stop - 0.05:g}e-9",
+        "    end",
+        "    let ending = check + 50p",
+        "    set t_check = \"$&check\"",
+        "    set t_stop = \"$&ending\"",
+        "    set timed = 1",
+        "  end",
+        f"  meas tran one_end find {one} at=$t_check",
+        f"  meas tran zero_end find {zero} at=$t_check",
+        "  if (one_end > $half) & (zero_end < $half)",
+        "    set low = $trial",
+        "  else",
+        "    set high = $trial",
+        "  end",
         "  destroy all",
-    ]
-    lines += ["  " + line for line in bisection("zero", zero, "< $half", "$one_low")]
-    lines += [
-        "  set zero_known = 1",
         "end",
         "",
-        "let bounded = $edge_one or $edge_zero",
-        "echo \"margin_one_mv = $margin_one\"",
-        "if $zero_known",
-        "  echo \"margin_zero_mv = $margin_zero\"",
-        "end",
-        "echo \"margin_mv = $margin_zero\"",
+        "* A sample whose level ends at an edge of the bracket has no margin inside it, and prints none.",
+        f"let bounded = ($low lt {BOTTOM_MV / 1000 + 0.0021:g}) or ($high gt {TOP_MV / 1000 - 0.0021:g})",
         "echo \"wmargin_bounded = $&bounded\"",
+        "if bounded",
+        "  echo \"error: the write margin lies outside the bracket, at $low V to $high V\"",
+        "else",
+        "  let margin = 1e3*$low",
+        "  echo \"margin_mv = $&margin\"",
+        "end",
         ".endc",
         ".end",
     ]
-    return lines
 
 
 def main():
