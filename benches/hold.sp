@@ -52,10 +52,13 @@ xrow WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 W
 * noise source on node A of cell 7
 * Its far end goes to the rail that holds A (VL1 for a 0, VDD for a 1), so that the
 * source current circulates through the holding device and never drags the shared feet.
+* The margin is therefore the N-curve's voltage margin, the trip point of the B inverter
+* against A's rail. It is not the butterfly margin, and it cannot see M11 or P11, whose
+* drive the forced node overrides.
 vnoise xrow.xbit7.a NOISE pwl(0 0 {abs(noise_end)/rate} {noise_end})
 rzero NOISE xrow.vl1 {link_zero}
 rone NOISE VDD {link_one}
-.param link_zero=1m link_one=1e18 noise_end={0.6*vdd} b_level={vdd}
+.param link_zero=1m link_one=1e18 noise_end={0.45*vdd} b_level={vdd}
 
 * The ramp is slow because at ss_cold the feet follow a change in row leakage with a time
 * constant near 0.3 ms; at 500 V/s the stored-0 margin reads 30 mV high. Slowness costs
@@ -85,8 +88,10 @@ let low = supply / 2
 
 let step = 2m
 let skip = 10m / rate
-let stop_zero = 0.6 * supply / rate
-let end_one = -0.8 * supply
+* The ramps end about 240 mV past the highest trip of any corner at 1.6 V (a stored 0 at fs_cold,
+* a stored 1 at sf_hot). A cell that has not flipped by then prints no margin.
+let stop_zero = 0.45 * supply / rate
+let end_one = -0.65 * supply
 let stop_one = -end_one / rate
 
 * stored 0 pushed up from VL1

@@ -48,8 +48,8 @@ meas tran rwl trig v(RPH) val=$&half rise=1 td=362n targ v(xmacro.rwl7) val=$&ha
 meas tran rph_so trig v(RPH) val=$&half rise=1 td=362n targ v(SO0) val=$&half cross=1 td=362n
 meas tran rwl_off trig v(RPH) val=$&half fall=1 td=368n targ v(xmacro.rwl7) val=$&half fall=1 td=368n
 meas tran pre_so trig v(PRE_B) val=$&half fall=1 td=368n targ v(SO0) val=$&half cross=1 td=369.5n
-meas tran sby_on trig v(SBY) val=$&half rise=1 td=700n targ v(xmacro.sby_i) val=$&half rise=1 td=700n
-meas tran sby_off trig v(SBY) val=$&half fall=1 td=765n targ v(xmacro.sby_i) val=$&half fall=1 td=765n
+meas tran sby_on trig v(SBY) val=$&half rise=1 td=$&t_sby_on targ v(xmacro.sby_i) val=$&half rise=1 td=$&t_sby_on
+meas tran sby_off trig v(SBY) val=$&half fall=1 td=$&t_sby_off targ v(xmacro.sby_i) val=$&half fall=1 td=$&t_sby_off
 foreach name wdec_hi wdec_lo rdec wdata_one wdata_zero wen wwl_off rwl rph_so rwl_off pre_so sby_on sby_off
   let loop_ns = 1e9 * $name
   echo "loop_{$name}_ns = $&loop_ns"

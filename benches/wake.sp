@@ -41,8 +41,8 @@ let last_mv = 1000 * feet_last
 echo "feet_first_mv = $&first_mv"
 echo "feet_last_mv = $&last_mv"
 
-* the macro stays in standby until the wake-up edge at 41 ns
-meas tran sby_min min v(xmacro.sby_i) from=0 to=40n
+* the macro stays in standby until the wake-up edge
+meas tran sby_min min v(xmacro.sby_i) from=0 to=$&t_wake
 let sby_min_mv = 1000 * sby_min
 echo "sby_min_mv = $&sby_min_mv"
 .endc
