@@ -21,7 +21,8 @@ def run_spans(top):
         folder = command.parent
         if any(span_folder == folder for span_folder, _ in spans):
             continue
-        times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+        # lstat, because a link to a file built before the run (d_cosim's model) carries that file's time
+        times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
         spans.append((folder, max(times) - min(times)))
     if not spans:
         raise ValueError(f"{top} holds no run folder")

@@ -28,6 +28,17 @@ def test_each_run_counts_from_its_first_file_to_its_last(tmp_path):
     assert spans == {"spec/macro/tt": 600, "spec/model/tt": 90}
 
 
+def test_a_link_counts_by_its_own_time(tmp_path):
+    touch(tmp_path / "built.vvp", 10)
+    touch(tmp_path / "spec/macro/tt/run.log.cmd", 1000)
+    touch(tmp_path / "spec/macro/tt/run.log", 1300)
+    link = tmp_path / "spec/macro/tt/cosim1"
+    link.symlink_to(tmp_path / "built.vvp")
+    os.utime(link, (1000, 1000), follow_symlinks=False)
+    spans = [span for folder, span in job_minutes.run_spans(tmp_path / "spec")]
+    assert spans == [300]
+
+
 def test_total_is_printed_in_minutes(tmp_path, capsys):
     touch(tmp_path / "a/run.log.cmd", 0)
     touch(tmp_path / "a/run.log", 120)

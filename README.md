@@ -30,45 +30,48 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Each row gives the figure of the schematic (leaf cells netlisted from xschem, the row, array and macro as SPICE with estimated wire loads) beside the figure with the bitcell and the foot controller extracted from their drawn layout and the rest on its schematics. The extracted figures come from the `signoff run` of signoff/tolrow.toml that .ci/run makes (report in build/signoff/tolrow/report.json), run of 2026-12-25 on a clean clone of commit d0f919f (`.ci/run`, 3,732 s). The schematic figures of the write and read benches come from `signoff sim signoff/tolrow.toml write read --schematic -j 3` and the schematic supply current from `signoff sim signoff/tolrow.toml macro --corner tt --schematic`, both on the same circuits. The mismatch and leakage benches were not run again on the schematic once the cells were drawn.
+Every figure below comes from the `signoff run` of signoff/tolrow.toml that .ci/run made on a clean clone of commit 30a1fb6 with an empty HOME, 2026-12-25 (report in build/signoff/tolrow/report.json), unless the row says otherwise. The bitcell and the foot controller are simulated from their extracted layout, and the other leaf cells from their schematics inside the hand-written row, array and macro.
 
-| Row | Limit | Schematic | Extracted | Where | Status |
-|---|---|---|---|---|---|
-| Whole macro, bit errors (`function_typ`, `function`) | 0 | not run again | 0 at every corner | macro bench, five corners | met |
-| Wake-up from settled standby, bit errors (own row) | 0 | not run again | 0 at every corner; feet start at 201 mV (sf_hot) or more | wake bench | met |
-| Supply current, both ports at 100 MHz | 450 uA | 442.6 uA | 517.4 uA | macro bench, tt | missed |
-| Read access, RWL to SO | 2.5 ns | 0.47 ns worst (ss_cold) | 0.80 ns worst (ss_cold) | read bench | met |
-| Precharge from parked or read level (own rows) | 3 ns | 0.63 ns worst | 0.92 ns worst | read bench, ss_cold | met |
-| Write, WWL to 90 % or 10 % | 2.5 ns | 1.70 (tt), 2.31 (ss_cold), 1.14 (ff_cold), 2.22 (fs_cold), 2.25 ns (sf_hot) | 1.68 (tt), 2.98 (ss_cold), 1.11 (ff_cold), 2.81 (fs_cold), 2.24 ns (sf_hot) | write bench | missed at ss_cold and fs_cold, extracted |
-| Write of the drawn row alone (tolrow_row) | 2.5 ns | not simulated | 2.20 (tt), 2.99 (ss_cold), 2.19 (ff_cold), 2.85 (fs_cold), 2.09 ns (sf_hot) | row_write bench, signoff/tolrow_row.toml | missed at ss_cold and fs_cold |
-| Write pulse gap before the edge (own rows) | 1 ns | 3.17 ns worst (ss_cold), 3.23 ns at ss, 1.6 V, 85 C | 3.11 ns worst (ss_cold), 3.15 ns at ss, 1.6 V, 85 C | write bench | met |
-| Wordline spare after the slowest cell (own row) | 0.3 ns | 1.21 ns worst | 1.17 ns worst | write bench | met |
-| Write start after the replicas (own row) | 0.1 ns | 0.32 ns (ff_cold) | 0.26 ns (ff_cold) | write bench | met |
-| VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 1.1 mV worst | 6.1 mV worst (VL1, ss_cold) | write bench | met |
-| Hold margin at 1.6 V, mean - 4 sigma | 60 mV | not run again | 345 mV worst (sf_hot: mean 372 mV, sigma 6.8 mV) | hold bench, 50 samples a corner | met |
-| Hold margin at 1.5 V, every sample (stretch) | 0 mV | not run again | 329 mV lowest | hold bench, sf_hot | met |
-| Write margin at 1.6 V, mean - 4 sigma | 100 mV | not run again | 196 (tt), 150 (ff_cold), 368 (sf_hot), -0.3 (ss_cold), -10.9 mV (fs_cold) | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold |
-| Standby leakage against grounded feet | 0.5 | not run again | 0.677 (all ones), 0.154 (all zeros), 0.182 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
-| Standby array leakage at 1.8 V (stretch) | 30 nA | not run again | 13.0 nA | leak bench, ff_cold, 85 C | met |
-| Whole macro in standby (own row) | 200 nA | not run again | 41.2 nA | leak bench, ff_cold, 85 C, 1.95 V | met |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Whole macro, bit errors (`function_typ`, `function`) | 0 | 0 at every corner (72 checked samples each) | macro bench, five corners | met |
+| Wake-up from settled standby, bit errors (own row) | 0 | 0 at every corner; feet start at 201 mV (sf_hot) or more | wake bench | met |
+| Supply current, both ports at 100 MHz | 450 uA | 499.0 uA | macro bench, tt | missed |
+| Read access, RWL to SO | 2.5 ns | 0.62 ns worst (ss_cold) | read bench | met |
+| Precharge from parked or read level (own rows) | 3 ns | 0.71 ns worst (ss_cold) | read bench | met |
+| Write, WWL to 90 % or 10 % | 2.5 ns | 1.67 (tt), 2.98 (ss_cold), 1.11 (ff_cold), 2.81 (fs_cold), 2.23 ns (sf_hot) | write bench | missed at ss_cold and fs_cold |
+| Write of the drawn row alone (tolrow_row) | 2.5 ns | 2.20 (tt), 2.99 (ss_cold), 2.19 (ff_cold), 2.85 (fs_cold), 2.09 ns (sf_hot) | row_write bench, signoff/tolrow_row.toml, extracted row | missed at ss_cold and fs_cold |
+| Write pulse gap before the edge (own rows) | 1 ns | 3.12 ns worst (ss_cold), 3.16 ns at ss, 1.6 V, 85 C | write bench | met |
+| Wordline spare after the slowest cell (own row) | 0.3 ns | 1.17 ns worst (fs_cold) | write bench | met |
+| Write start after the replicas (own row) | 0.1 ns | 0.29 ns (ff_cold) | write bench | met |
+| VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 6.2 mV worst (VL1, ss_cold) | write bench | met |
+| Hold margin at 1.6 V, mean - 4 sigma (the N-curve's voltage margin, doc/notes/hold-bench-method.md) | 60 mV | 345 mV worst (sf_hot: mean 372 mV, sigma 6.8 mV) | hold bench, 50 samples a corner | met |
+| Hold margin at 1.5 V, every sample (stretch) | 0 mV | 329 mV lowest (sf_hot) | hold bench, 50 samples a corner | met |
+| Write margin at 1.6 V, mean - 4 sigma | 100 mV | 195 (tt), 146 (ff_cold), 368 (sf_hot), -4.4 (ss_cold), -14.8 mV (fs_cold) | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold, out of reach (doc/attempts) |
+| Standby leakage against grounded feet | 0.5 | 0.677 (all ones), 0.154 (all zeros), 0.182 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
+| Standby array leakage at 1.8 V (stretch) | 30 nA | 13.0 nA | leak bench, ff_cold, 85 C | met |
+| Whole macro in standby (own row) | 200 nA | 41.2 nA | leak bench, ff_cold, 85 C, 1.95 V | met |
+| Model read access against the read deck | 15 % | 7.1 % worst (tt) | model bench | met |
 
-The write time and the write margin at the slow-NMOS corners, the all-ones standby ratio and the supply current miss their limits. signoff/pending lists each with its figure, and the notes in doc/notes give the causes: the write of a 1 through the single access device (write-inequality.md, drawn-cell-write-time.md), the junctions on the feet (all-ones-leakage.md) and the current of the write assist and the drawn bitlines (supply-current.md). The write margin reaches 100 mV at mean minus 4 sigma from 1.7 V at ss_cold and from 1.8 V at fs_cold.
+The write time and the write margin at the slow-NMOS corners, the all-ones standby ratio and the supply current miss their limits. signoff/pending lists each with its figure, and the notes in doc/notes give the causes: the write of a 1 through the single access device (write-inequality.md, drawn-cell-write-time.md, and the four recorded attempts in doc/attempts), the all-ones leakage (all-ones-leakage.md) and the current of the write port (supply-current.md, with its split by block). The write margin reaches 100 mV at mean minus 4 sigma from 1.7 V at ss_cold and from 1.8 V at fs_cold in the runs of `make wmargin-supply` recorded in write-inequality.md, which were made before the wmargin bench's bitline load was corrected.
 
-The crossings of the operating ranges (ss, ff and fs at 1.6 V and 85 C) meet every row of the read, write and hold benches (doc/notes/crossings.md).
+Since the CI run of commit d0f919f, the array and the benches count the drawn bitline metal once (doc/notes/supply-current.md). That took the supply current at tt from 518.3 uA to 499.2 uA on the same pattern (the two runs of doc/notes/supply-current.md), the read access at ss_cold from 0.80 ns to 0.62 ns, and the mean write margin at ss_cold from 47.1 mV to 43.3 mV, because the wmargin bench's lumped load rows now carry the drawn cell's bitline.
+
+The crossings of the operating ranges (ss, ff and fs at 1.6 V and 85 C) met every row of the read, write and hold benches in the runs of doc/notes/crossings.md, made before the bitline correction; they were not run again.
 
 ### Model
 
-The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The figures below are model figures, from the model bench of the CI run named above and, for the margins and the lowest supply, from `make model` (2026-12-25), both on the schematics with the extracted bitcell and foot controller.
+The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The read access figures below come from the model bench of the CI run named above, and the write margins and the lowest supply from `make model` on the same sources (2026-12-25), both model figures with the extracted bitcell and foot controller.
 
 | Corner | Read access, model | Read access, read deck | Error | Write margin at 1.6 V, model, mean (sigma) | Lowest supply for 100 mV at 4 sigma, model |
 |---|---|---|---|---|---|
-| tt | 0.434 ns | 0.459 ns | 5.6 % | 238.6 mV (13.7 mV) | 1.6 V |
-| ss_cold | 0.763 ns | 0.803 ns | 5.1 % | 43.5 mV (12.6 mV) | 1.8 V |
-| ff_cold | 0.285 ns | 0.301 ns | 5.3 % | 202.2 mV (13.3 mV) | 1.6 V |
-| fs_cold | 0.655 ns | 0.686 ns | 4.5 % | 28.2 mV (13.2 mV) | 1.8 V |
-| sf_hot | 0.485 ns | 0.512 ns | 5.3 % | 455.7 mV (15.2 mV) | 1.5 V |
+| tt | 0.337 ns | 0.363 ns | 7.1 % | 238.6 mV (13.7 mV) | 1.6 V |
+| ss_cold | 0.585 ns | 0.625 ns | 6.4 % | 43.5 mV (12.6 mV) | 1.8 V |
+| ff_cold | 0.222 ns | 0.238 ns | 6.6 % | 202.2 mV (13.3 mV) | 1.6 V |
+| fs_cold | 0.506 ns | 0.536 ns | 5.5 % | 28.2 mV (13.2 mV) | 1.8 V |
+| sf_hot | 0.376 ns | 0.401 ns | 6.2 % | 455.7 mV (15.2 mV) | 1.5 V |
 
-The model's mean write margin lies within 9 mV of the wmargin bench's at tt, ss_cold, ff_cold and fs_cold, and 43 mV above it at sf_hot (doc/model.md). The lowest supply is read on the model's grid of 1.5, 1.6, 1.7, 1.8, 1.9 and 1.95 V. At ss_cold the wmargin bench reaches 100 mV at 4 sigma from 1.7 V (100.6 mV with 50 samples), where the model gives 81 mV. Its bit-failure estimate and the figures against supply are in doc/datasheet.md.
+The model's mean write margin lies within 10 mV of the wmargin bench's at tt, ss_cold, ff_cold and fs_cold, and 43 mV above it at sf_hot (doc/model.md). The lowest supply is read on the model's grid of 1.5, 1.6, 1.7, 1.8, 1.9 and 1.95 V. Its bit-failure estimate and the figures against supply are in doc/datasheet.md.
 
 ### Sequencer
 
@@ -76,14 +79,30 @@ The model's mean write margin lies within 9 mV of the wmargin bench's at tt, ss_
 |---|---|---|---|
 | Sequencer testbench, failed checks (`sequencer_bench`) | 0 | 0 of 87,682 checks over 21,930 cycles | seq, Icarus Verilog |
 | Reset test, unknown outputs (`sequencer_reset`) | 0 | 0 in 998 samples of 46 outputs | seq_reset, Icarus Verilog |
-| Setup slack, worst of slow and fast, 5 % derate (`flow_setup`) | 0 ns | 0.462 ns (slow, WPH) | flow, routed |
-| Hold slack, worst of slow and fast, 5 % derate (`flow_hold`) | 0 ns | 0.210 ns (fast) | flow, routed |
+| Setup slack, worst of slow and fast, 5 % derate (`flow_setup`) | 0 ns | 0.461 ns | flow, routed |
+| Hold slack, worst of slow and fast, 5 % derate (`flow_hold`) | 0 ns | 0.210 ns | flow, routed |
 | Detailed route violations (`flow_routing`) | 0 | 0 | flow, routed |
 | Derate applied (`flow_derate`) | 5 % | 5 % | flow, routed |
 
-The sequencer's testbench (tests/seq/tolrow_seq_tb.sv) checks RD, COLL and READY every cycle against a cycle model of its own and fails on SBY high with WPH or RPH, over every command type and pair, collisions on every row, standby on each command type, one-cycle standby requests, resets in a write and a seeded random run. The reset test fails on any unknown output after reset from power-up and from resets in each phase. The flow (flow/run.sh) takes the sequencer through the kit's OpenROAD flow for sky130hd and times the routed design at the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its outputs and SO constrained with the macro's delays measured at ss_cold and ff_cold. The macro and wake benches pass each sequencer output through its routed clock-to-output delay (doc/notes/loop-timing.md).
+The sequencer's testbench (tests/seq/tolrow_seq_tb.sv) checks RD, COLL and READY every cycle against a cycle model of its own and fails on SBY high with WPH or RPH, over every command type and pair, collisions on every row, standby on each command type, one-cycle standby requests, resets in a write and a seeded random run. The reset test fails on any unknown output after reset from power-up and from resets in each phase. The flow (flow/run.sh) takes the sequencer through the kit's OpenROAD flow for sky130hd and times the routed design at the slow (ss, -40 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its outputs and SO constrained with the macro's delays measured at ss_cold and ff_cold. The macro and wake benches pass each sequencer output through its routed clock-to-output delay, and flow/loop_delays.tcl holds the macro's delays from macro runs at ss_cold and ff_cold on the same sources (`make loop-delays`, 2026-12-25; doc/notes/loop-timing.md).
 
-CI wall time: 3,732 s (62 minutes) for the run of .ci/run on a clean clone of commit d0f919f with an empty HOME, on 8 cores with five jobs, over the 30 minutes aimed at; for its first 47 minutes `make model` and the datasheet's sweeps (`make sweeps`), three jobs in all, ran beside it on the other three cores. The spec check of signoff/tolrow.toml took 3,047 s, most of it the macro bench, which took 16 to 26 minutes a corner and, in the order of the locked rows, starts after the hold, write-margin and leakage benches, and the three faults of that configuration 560 s, most of it the write bench at five corners under the wordline-driver fault, one run at a time. Each macro run held 2.7 GB; the least free memory, 4.5 GB, came when the five macro runs met the sweeps' write runs. Earlier runs of .ci/run on the same sources, on commits that were not kept, were cut short when their machine was restarted, some minutes into the signoff step; the cause was not found. Since the run of d0f919f the leakage bench reads its standby currents between two regular time steps (doc/notes/leak-bench-last-step.md); at ff_cold, 85 C its figures moved by less than 0.1 %. The drawn row's configuration follows.
+### CI time
+
+The clean-clone run of .ci/run on commit 30a1fb6 with an empty HOME took 3,315 s (55 minutes) on 8 cores with seven sign-off jobs, and 314.8 job-minutes: the sum, over every run folder that the two `signoff run` calls left in build/signoff, of the time from the folder's first file to its last (.ci/job_minutes.py). Building, the tests and the checks of the drawn row's layout add a few minutes of one core. Both are over the 30 minutes and 150 job-minutes aimed at (doc/notes/ci-time.md).
+
+| Part | Runs | Job-minutes |
+|---|---|---|
+| macro bench | 5 | 106.8 |
+| wmargin bench | 250 | 90.6 |
+| wake bench | 5 | 35.2 |
+| hold bench | 500 | 23.2 |
+| write bench | 6 | 15.8 |
+| model bench | 5 | 8.2 |
+| leak, read, flow, seq and seq_reset benches | 10 | 6.8 |
+| faults of signoff/tolrow.toml | 3 | 19.0 |
+| signoff/tolrow_row.toml, row_write at five corners, DRC, LVS and its fault | | 9.2 |
+
+The run's own last lines printed 556.8 job-minutes, because the script then took the time of each d_cosim model link from the model it points to, built at the start of the run. The script now reads the link's own time, and the figures above come from it on the same run folders. On a machine with two cores .ci/run starts two jobs. With the run times of this run, which had seven jobs on eight cores, that is about 160 minutes, over CI's limit of 120; runs with two jobs on two cores are shorter than runs that share a machine with six others, so the real figure is lower by an amount that was not measured.
 
 ## Layout
 
@@ -118,18 +137,18 @@ The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.p
 |---|---|---|---|---|---|
 | Row write time, extracted row (limit 2.5 ns) | 2.20 ns | 2.99 ns | 2.19 ns | 2.85 ns | 2.09 ns |
 
-These come from the `signoff run` of signoff/tolrow_row.toml that .ci/run makes, run of 2026-12-25 on a clean clone of commit d0f919f (`.ci/run`, 3,732 s).
+These come from the `signoff run` of signoff/tolrow_row.toml in the CI run of commit 30a1fb6 named above.
 
 Four faults are planted in copies of the project, each a [[fault]] of the two configurations.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/foot_drain_on_vss.patch | the shared drain of the foot's ground and assist switches drawn on the VSS track | LVS of tolrow_row |
-| tests/faults/rsense_precharge_narrow.patch | the precharge device of tolrow_rsense at the minimum width | precharge_time at ss_cold, 3.18 ns against 3 ns |
-| tests/faults/rowdec_driver_long.patch | the last PMOS of every wordline driver 0.35 um long, the length of the decoder's standby header | write_pulse_width at fs_cold (0.20 ns) and ss_cold (-0.13 ns) against 0.3 ns in the CI run; it moves the model's read access time at fs_cold from 0.655 ns to 0.737 ns |
+| tests/faults/rsense_precharge_copied.patch | the precharge device of tolrow_rsense a copy of the foot controller's standby PMOS (0.42/0.5), never resized | precharge_time at ss_cold (4.12 ns) and sf_hot (3.39 ns) against 3 ns (doc/notes/precharge-fault.md) |
+| tests/faults/rowdec_driver_long.patch | the last PMOS of every wordline driver 0.35 um long, the length of the decoder's standby header | write_pulse_width at ss_cold (-0.13 ns) and fs_cold (0.20 ns) against 0.3 ns; in a trial run before the bitline correction it moved the model's read access time at fs_cold from 0.655 ns to 0.737 ns |
 | tests/faults/seq_standby_early.patch | SBY registered straight from STBY, one edge early | sequencer_bench, 1,083 failed checks |
 
-The two circuit faults both move the model, because the model's blocks simulate the same netlist: the narrow precharge device takes junction off the read bitline (model read access 0.763 ns to 0.749 ns at ss_cold), and the long driver slows the read wordline. The figures that the faults miss by come from the faults check of the CI run named above; the model figures of the slips come from single trial runs at the corner named (`signoff sim` on a patched copy, 2026-12-24).
+The figures that the faults miss by come from the faults check of the CI run of commit 30a1fb6. The model figures of the wordline-driver slip come from a single trial run at fs_cold (`signoff sim` on a patched copy, 2026-12-24) and were not run again.
 
 ## Use
 
@@ -138,13 +157,13 @@ The tools come with the machine image: ngspice 45 with the d_cosim code model fo
     make typ
     make test
 
-build the leaf netlists and the sequencer, then run the main job and the tests. `make typ` runs the whole macro on transistors with the sequencer at 1.8 V and 27 C: both ports carry the checkerboard and its inverse, a word of its own in every row, a collision and a standby interval before the last reads. It prints `bit_errors` and `idd_ua`. Other targets:
+build the leaf netlists and the sequencer, then run the main job and the tests. `make typ` runs the whole macro on transistors with the sequencer at 1.8 V and 27 C: both ports carry the checkerboard and its inverse, every row gets a word of its own, and collisions and a one-cycle standby request come before a standby interval and the last reads of every row. It prints `bit_errors` and `idd_ua`. Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make mc VDD=1.6` | hold and write margins, 50 mismatch samples with fixed seeds at each corner |
 | `make signoff` | `signoff run` on signoff/tolrow.toml |
-| `make generated` | types out the array and macro netlists, the generated decks and the macro bench vectors again |
+| `make generated` | types out the generated decks and the macro and wake bench vectors again |
 | `make layout` | draws the bitcell, the foot controller and the row into build/layout |
 | `make picture` | renders doc/tolrow_row.png from the drawn row |
 | `make pex` | signs off the drawn row (DRC, LVS, extraction, row_write at five corners, the layout fault), then runs the write and read benches at tt on the extracted cells |
@@ -184,7 +203,7 @@ A read of the row written in the same cycle is not served: its wordline stays lo
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: bitcell, foot controller, write pulse, write driver, read sense, row decoder |
-| spice/ | tolrow_row (hand-written); tolrow_array and tolrow_macro, typed out by spice/generate.py |
+| spice/ | tolrow_row, tolrow_array and tolrow_macro, hand-written |
 | layout/ | the Magic script of the row and the script that renders its picture |
 | rtl/ | the sequencer |
 | model/ | the Python model, its block simulations, its bench and its tables |

@@ -41,14 +41,14 @@ Leakage. The array is 16 rows, each with its foot controller, standing by or wit
 
 ## Agreement
 
-The model bench's figures at each corner (make model, 2026-12-25, extracted bitcell and foot controller, every other block from its schematic) follow.
+The model bench's figures at each corner (`make model` on the sources of commit 30a1fb6, 2026-12-25, extracted bitcell and foot controller, every other block from its schematic) follow, beside the wmargin bench of the clean-clone CI run of the same commit.
 
 | Corner | Read, model (ns) | Read, read deck (ns) | Error (%) | Write margin at 1.6 V, model (mV) | Write margin, wmargin bench in CI (mV) |
 |---|---|---|---|---|---|
-| tt | 0.434 | 0.459 | 5.6 | 238.6, sigma 13.7 | 242.2, sigma 11.7 |
-| ss_cold | 0.763 | 0.803 | 5.1 | 43.5, sigma 12.6 | 47.1, sigma 11.8 |
-| ff_cold | 0.285 | 0.301 | 5.3 | 202.2, sigma 13.3 | 196.5, sigma 11.6 |
-| fs_cold | 0.655 | 0.686 | 4.5 | 28.2, sigma 13.2 | 36.7, sigma 11.9 |
-| sf_hot | 0.485 | 0.512 | 5.3 | 455.7, sigma 15.2 | 412.5, sigma 11.2 |
+| tt | 0.337 | 0.363 | 7.1 | 238.6, sigma 13.7 | 241.3, sigma 11.5 |
+| ss_cold | 0.585 | 0.625 | 6.4 | 43.5, sigma 12.6 | 43.3, sigma 11.9 |
+| ff_cold | 0.222 | 0.238 | 6.6 | 202.2, sigma 13.3 | 192.6, sigma 11.6 |
+| fs_cold | 0.506 | 0.536 | 5.5 | 28.2, sigma 13.2 | 32.8, sigma 11.9 |
+| sf_hot | 0.376 | 0.401 | 6.2 | 455.7, sigma 15.2 | 412.3, sigma 11.1 |
 
-The model reads about 5 % fast at every corner. Its hold margin at 1.6 V (439 mV to 521 mV) is 30 mV to 70 mV above the hold bench's (372 mV to 477 mV in CI). The model stops at node B's halfway point with the feet at their operating point, where the bench pushes node A through a source until the cell flips; the difference has not been analysed further.
+The model reads 5 % to 7 % fast at every corner. Its hold margin at 1.6 V (439 mV to 521 mV) is 30 mV to 70 mV above the hold bench's (372 mV to 477 mV in CI). The model stops at node B's halfway point with the feet at their operating point, where the bench pushes node A through a source until the cell flips; the difference has not been analysed further.

@@ -33,8 +33,12 @@ Junction area on the feet decides this pattern, so the drawn cell shares its dif
 
 | Pattern | Standby | Grounded feet | Ratio | Feet in standby |
 |---|---|---|---|---|
-| All ones | 2.14 nA | 3.17 nA | 0.676 | 61 mV |
+| All ones | 2.14 nA | 3.17 nA | 0.677 | 61 mV |
 | All zeros | 14.6 nA | 94.9 nA | 0.154 | 275 mV |
 | Checkerboard | 8.94 nA | 49.1 nA | 0.182 | 245 mV |
 
-These come from the leak bench at ff_cold, 85 C, 1.95 V on the extracted bitcell and foot controller (`signoff run signoff/tolrow.toml`, bench leak). Each bench instance of the bitcell is the lone drawn cell, whose sources on the feet are not shared with a neighbour, so the bench counts somewhat more junction on the feet than the drawn row has. The all-ones ratio stays over 0.5 and the row stays open.
+These come from the leak bench at ff_cold, 85 C, 1.95 V on the extracted bitcell and foot controller, in the `signoff run` of signoff/tolrow.toml that .ci/run made on a clean clone of commit 30a1fb6 (2026-12-25). Each bench instance of the bitcell is the lone drawn cell, whose sources on the feet are not shared with a neighbour, so the bench counts somewhat more junction on the feet than the drawn row has. The all-ones ratio stays over 0.5 and the row stays open.
+
+## The floor, by review
+
+The review of the drawn row (doc/design_review.rst, R15) places the floor of this pattern elsewhere than the junctions on the feet. With all ones, M11's gate and source both sit on the joined feet in both modes, P12 loses only its drain-induced share, and node A's junction (0.83 um2 of M13 and M11 diffusion, fed from VDD through P11) leaks whatever the feet do, about 44 pA of some 134 pA a row in standby. An M11 that leaked nothing would still leave the ratio near 0.49. Those figures are the review's hand analysis and have not been run in the project. The levers it names (a smaller node A diffusion, M11's length chosen with the write, leak-bench cells with the drawn row's shared diffusions) are not built.

@@ -1,27 +1,25 @@
-# Supply current with the extracted cells
+# Supply current
 
-The macro bench at tt draws 518.7 uA with both ports at 100 MHz, against 450 uA (`signoff run signoff/tolrow.toml` in .ci/run, macro bench, extracted bitcell and foot controller). The other corners draw 442 uA (sf_hot) to 549 uA (ff_cold). The extracted rows of the table below were run before the last two stages of the write-pulse chain were lengthened, which added 4 uA. The same bench gave 367 uA on the schematics before the write pulse moved to phase A and the standby repairs went in.
+The macro bench draws 499.0 uA at tt with both ports at 100 MHz, against the specification's 450 uA (`signoff run signoff/tolrow.toml` in the clean-clone CI run of commit 30a1fb6, 2026-12-25, macro bench, extracted bitcell and foot controller, the rest on its schematics). The figure is the average supply current over the 31 cycles of the checkerboard and its inverse, in which every write bitline toggles in every write because the words alternate.
 
-## Cause
+## Split by block
 
-Three changes add to the current. Each figure below is the macro bench at tt.
+A copy of the same tt run with a 0 V meter in the supply of each block of tolrow_macro (`signoff sim signoff/tolrow.toml macro --corner tt` on a scratch copy of the sources of commit 30a1fb6 with the meters added, 2026-12-25, same circuits and stimulus) drew 499.2 uA in all:
 
-| Build | Supply current |
+| Block | Current (uA) |
 |---|---|
-| Schematic, falling-edge write pulse, before the standby repairs | 367 uA |
-| Extracted bitcell and foot controller, same circuits | 446.2 uA |
-| As above, with the phase-A write pulse, its replicas and dummy write column | 484.8 uA |
-| As above, with the standby header, parked inputs and long standby PMOS | 514.6 uA |
-| Everything, on the schematics (`--schematic`) | 442.6 uA |
+| Write drivers, 16 | 155.7 |
+| Write pulse generator (chain, predecode replica, dummy write column, VLW follower and its load) | 147.9 |
+| Read sense and precharge, 16 | 57.2 |
+| Array, 16 rows with their foot controllers | 55.5 |
+| Input buffers, 28 | 40.9 |
+| Write decoder | 24.6 |
+| Read decoder | 17.4 |
 
-A copy of the tt run with each block on its own supply branch split the 511.7 uA it drew as follows: write drivers 164 uA, write pulse generator 134 uA, array 67 uA, read sense 64 uA, input buffers 41 uA, write decoder 25 uA, read decoder 17 uA. Within the pulse generator (a copy of the write bench at tt with the same split) the VLW follower takes about 60 uA of 124 uA. Most of that flows through its load MC, which sinks the current that the cells being written push into VL1 while the assist window is open.
+## Bitline metal
 
-The drawn cell adds about 1.4 fF of wiring to its write bitline and 0.85 fF to its read bitline, and every write bitline swings in every cycle of the bench's alternating patterns. The array also keeps its estimated 8 fF of bitline metal on each bitline until the array is drawn, although the drawn cells now carry part of that wire.
-
-## Trial
-
-MC at 0.42 um wide instead of 1.2 um halved the follower's current (60 uA to 31 uA in the write bench at tt), but VLW then rose to 0.77 V in the windows, above the trip point of node B, where it had peaked at 0.51 V. The load stays at 1.2 um.
+Before this build the array added an estimated 8 fF to each of its 32 bitlines for 16 rows of wire, while each drawn bitcell already carries its own metal2 bitline across its 5.25 um (1.42 fF of WBL and 0.85 fF of RBL a cell, as Magic extracts it). Those estimates are gone. Only the spine from the array's edge to the write drivers and to the sense stays, 10 um of metal2 at 0.12 fF/um (1.2 fF), in tolrow_macro. The same bench on the same pattern drew 518.3 uA with the double count (`signoff sim signoff/tolrow.toml macro --corner tt` on a scratch copy of the working tree before the change, 2026-12-25), so the double count cost 19.1 uA.
 
 ## Status
 
-The row stays open in signoff/pending. A lower current needs a VLW generator whose sink is switched by the written data, or a write that swings only the bitlines whose data change, and neither is built.
+The row stays open in signoff/pending. Most of what remains is charge that the bench's alternating words make the write drivers move, and the write pulse generator, whose VLW follower works against a fixed load whenever the assist window is open. A VLW generator that drives and sinks only away from its level, cheaper replicas and dummy column, and one shared AST buffer are the levers that count on this bench. None is built yet.

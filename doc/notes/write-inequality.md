@@ -52,7 +52,7 @@ A mean minus 4 sigma of 100 mV would need M12 to carry the same current with its
 
 ## Write margin against supply
 
-The wmargin bench was run with 50 samples at 1.7 V, 1.8 V and 1.95 V at both slow-NMOS corners (`make wmargin-supply JOBS=2`, that is `signoff sim signoff/tolrow.toml wmargin --samples 50 --corner CORNER --at vdd=V`, extracted bitcell and foot controller). The figures at 1.6 V come from the `signoff run` of signoff/tolrow.toml in .ci/run with the same circuits.
+The wmargin bench was run with 50 samples at 1.7 V, 1.8 V and 1.95 V at both slow-NMOS corners (`make wmargin-supply JOBS=2`, that is `signoff sim signoff/tolrow.toml wmargin --samples 50 --corner CORNER --at vdd=V`, extracted bitcell and foot controller). The figures at 1.6 V come from the `signoff run` of signoff/tolrow.toml in the clean-clone CI run of commit d0f919f, with the same circuits. All of these runs gave the wmargin bench's lumped load rows none of their drawn bitline metal.
 
 | Corner | Supply | Mean | Sigma | Mean - 4 sigma |
 |---|---|---|---|---|
@@ -66,3 +66,5 @@ The wmargin bench was run with 50 samples at 1.7 V, 1.8 V and 1.95 V at both slo
 | fs_cold | 1.95 V | 341.5 mV | 11.5 mV | 295.7 mV |
 
 Of the supplies run, the lowest at which the mean minus 4 sigma reaches 100 mV is 1.7 V at ss_cold (with 0.6 mV to spare) and 1.8 V at fs_cold. Each 100 mV of supply adds 85 mV to 90 mV of mean margin, while the sigma stays near 11.5 mV.
+
+With that load corrected (15 lumped rows at the drawn cell's 1.42 fF each, doc/notes/supply-current.md), the CI run of commit 30a1fb6 gave 43.3 mV mean and 11.9 mV sigma at ss_cold and 32.8 mV and 11.9 mV at fs_cold, 1.6 V, about 4 mV below the figures above. The higher supplies were not run again with the corrected load.
