@@ -856,9 +856,8 @@ def write_standby(args, add, figure, run, plots):
     add(markdown_table(["Pattern", "Array, standby", "Array, grounded feet", "Ratio", "Feet", "Whole macro"],
                        patterns))
     add("\nThe patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every "
-        "cell holding a 1 the cells leak little into the feet, and the reverse junctions on the feet sink "
-        f"about as much, so the feet rise only to {number(printed['feet_ones_mv'])} mV and the ratio is "
-        f"{number(printed['ratio_ones'])}.\n")
+        f"cell holding a 1 the feet rise only to {number(printed['feet_ones_mv'])} mV and the ratio is "
+        f"{number(printed['ratio_ones'])}. doc/notes/all-ones-leakage.md gives what is known of the cause.\n")
     temps = [leak_run(args.sweeps, temp) for temp in (-40, 27, 85)]
     done = [entry for entry in temps if entry]
     lines = [f"leak at {e['temp']} C: `make sweep-leak`, {shown(e['folder'])}, run of {e['date']}" for e in done]

@@ -63,42 +63,42 @@ When STBY is first seen high, the command registered at that edge is still serve
 
 ## Specification
 
-Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its figure at each corner. The figures of the rows marked tolrow come from clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow), and those marked tolrow_row from clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow_row). The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their extracted layout and every other block from its schematic ("schematic, extracted bitcell and foot controller"). A row is taken at the supply and temperature of each corner unless its name gives others. Where a row takes samples, the figure is the lowest sample at that corner. n/a marks a corner at which the specification states no row.
+Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its figure at each corner. The figures of the rows marked tolrow come from the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow), and those marked tolrow_row from the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow_row). The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their extracted layout and every other block from its schematic ("schematic, extracted bitcell and foot controller"). A row is taken at the supply and temperature of each corner unless its name gives others. Where a row takes samples, the figure is the lowest sample at that corner. n/a marks a corner at which the specification states no row.
 
 | Row | Limit | tt | ss_cold | ff_cold | fs_cold | sf_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `write_time` | at most 2.5 ns | 1.677 ns | 2.978 ns | 1.112 ns | 2.806 ns | 2.235 ns | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
-| `read_access` | at most 2.5 ns | 0.4593 ns | 0.8033 ns | 0.3012 ns | 0.6857 ns | 0.5117 ns | schematic, extracted bitcell and foot controller | tolrow | met |
+| `write_time` | at most 2.5 ns | 1.673 ns | 2.977 ns | 1.105 ns | 2.805 ns | 2.233 ns | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `read_access` | at most 2.5 ns | 0.3626 ns | 0.6249 ns | 0.2378 ns | 0.5355 ns | 0.4005 ns | schematic, extracted bitcell and foot controller | tolrow | met |
 | `hold_mean_tt` (1.6 V, mean of 50 samples) | at least 60 mV | 422.1 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `hold_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 6.82 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `hold_mean_ss_cold` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | 459.5 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `hold_sigma_ss_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | 6.968 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `hold_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 6.86 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `hold_mean_ss_cold` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | 459.4 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
+| `hold_sigma_ss_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | 6.949 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `hold_mean_ff_cold` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | n/a | 413.1 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `hold_sigma_ff_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | 6.846 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `hold_sigma_ff_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | 6.838 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `hold_mean_fs_cold` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | n/a | n/a | 476.6 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `hold_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 6.878 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `hold_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | n/a | n/a | n/a | 372.1 mV | schematic, extracted bitcell and foot controller | tolrow | met |
-| `hold_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 6.777 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_tt` (1.6 V, mean of 50 samples) | at least 100 mV | 242.2 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `wmargin_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 11.65 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_ss_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | 47.12 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | not judged (signoff error), pending |
-| `wmargin_sigma_ss_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | 11.84 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_ff_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | 196.5 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
+| `hold_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 6.885 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `hold_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | n/a | n/a | n/a | 372 mV | schematic, extracted bitcell and foot controller | tolrow | met |
+| `hold_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 6.759 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_tt` (1.6 V, mean of 50 samples) | at least 100 mV | 241.3 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
+| `wmargin_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 11.54 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_ss_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | 43.32 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `wmargin_sigma_ss_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | 11.92 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_ff_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | 192.6 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
 | `wmargin_sigma_ff_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | 11.57 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_fs_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | 36.72 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | not judged (signoff error), pending |
-| `wmargin_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 11.92 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | n/a | 412.5 mV | schematic, extracted bitcell and foot controller | tolrow | met |
-| `wmargin_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 11.15 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6768 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `wmargin_mean_fs_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | 32.84 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `wmargin_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 11.91 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | n/a | 412.3 mV | schematic, extracted bitcell and foot controller | tolrow | met |
+| `wmargin_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 11.1 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6771 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `standby_leakage_30na` (1.8 V, 85 C), stretch | at most 30 nA | n/a | n/a | 13.05 nA | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `hold_1v5` (1.5 V, lowest of 50 samples), stretch | at least 0 mV | 379.7 mV | 417.4 mV | 370.5 mV | 434.5 mV | 328.6 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `hold_1v5` (1.5 V, lowest of 50 samples), stretch | at least 0 mV | 379.6 mV | 417.6 mV | 370.5 mV | 434.3 mV | 328.6 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `function_typ` | at most 0 | 0 | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
 | `function` | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic, extracted bitcell and foot controller | tolrow | met |
-| `supply_current` | at most 450 uA | 517.4 uA | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
-| `model_read_agreement` | at most 15 % | 5.576 % | 5.08 % | 5.258 % | 4.487 % | 5.265 % | model | tolrow | met |
+| `supply_current` | at most 450 uA | 499 uA | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `model_read_agreement` | at most 15 % | 7.146 % | 6.394 % | 6.554 % | 5.461 % | 6.178 % | model | tolrow | met |
 | `sequencer_bench` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `sequencer_reset` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
-| `flow_setup` | at least 0 ns | 0.4618 ns | n/a | n/a | n/a | n/a | logic | tolrow | met |
+| `flow_setup` | at least 0 ns | 0.4608 ns | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `flow_hold` | at least 0 ns | 0.2099 ns | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `flow_routing` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `flow_derate` | at least 5 % | 5 % | n/a | n/a | n/a | n/a | logic | tolrow | met |
@@ -108,29 +108,29 @@ The margins are judged at mean minus 4 sigma through the goals below, from the m
 
 | Goal | Value | Limit | Figure | Status |
 |---|---|---|---|---|
-| `hold_4sigma_tt_mv` | hold_mean_tt - 4 * hold_sigma_tt | at least 60 mV | 394.8 mV | met |
+| `hold_4sigma_tt_mv` | hold_mean_tt - 4 * hold_sigma_tt | at least 60 mV | 394.7 mV | met |
 | `hold_4sigma_ss_cold_mv` | hold_mean_ss_cold - 4 * hold_sigma_ss_cold | at least 60 mV | 431.6 mV | met |
 | `hold_4sigma_ff_cold_mv` | hold_mean_ff_cold - 4 * hold_sigma_ff_cold | at least 60 mV | 385.8 mV | met |
-| `hold_4sigma_fs_cold_mv` | hold_mean_fs_cold - 4 * hold_sigma_fs_cold | at least 60 mV | 449 mV | met |
+| `hold_4sigma_fs_cold_mv` | hold_mean_fs_cold - 4 * hold_sigma_fs_cold | at least 60 mV | 449.1 mV | met |
 | `hold_4sigma_sf_hot_mv` | hold_mean_sf_hot - 4 * hold_sigma_sf_hot | at least 60 mV | 345 mV | met |
-| `wmargin_4sigma_tt_mv` | wmargin_mean_tt - 4 * wmargin_sigma_tt | at least 100 mV | 195.5 mV | met |
-| `wmargin_4sigma_ss_cold_mv` | wmargin_mean_ss_cold - 4 * wmargin_sigma_ss_cold | at least 100 mV | -0.2544 mV | missed, pending |
-| `wmargin_4sigma_ff_cold_mv` | wmargin_mean_ff_cold - 4 * wmargin_sigma_ff_cold | at least 100 mV | 150.2 mV | met |
-| `wmargin_4sigma_fs_cold_mv` | wmargin_mean_fs_cold - 4 * wmargin_sigma_fs_cold | at least 100 mV | -10.95 mV | missed, pending |
+| `wmargin_4sigma_tt_mv` | wmargin_mean_tt - 4 * wmargin_sigma_tt | at least 100 mV | 195.1 mV | met |
+| `wmargin_4sigma_ss_cold_mv` | wmargin_mean_ss_cold - 4 * wmargin_sigma_ss_cold | at least 100 mV | -4.369 mV | missed, pending |
+| `wmargin_4sigma_ff_cold_mv` | wmargin_mean_ff_cold - 4 * wmargin_sigma_ff_cold | at least 100 mV | 146.3 mV | met |
+| `wmargin_4sigma_fs_cold_mv` | wmargin_mean_fs_cold - 4 * wmargin_sigma_fs_cold | at least 100 mV | -14.81 mV | missed, pending |
 | `wmargin_4sigma_sf_hot_mv` | wmargin_mean_sf_hot - 4 * wmargin_sigma_sf_hot | at least 100 mV | 367.9 mV | met |
 
-The drawn row passes DRC (no violation) and LVS (129 devices and 39 ports match) in clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow_row).
+The drawn row passes DRC (no violation) and LVS (129 devices and 39 ports match) in the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow_row).
 
 Rows that are not met are listed in signoff/pending with their causes:
 
-- `write_time`: 2.98 ns at ss_cold and 2.81 ns at fs_cold with the extracted bitcell and foot controller, over 2.5 ns (write bench); the schematic gives 2.31 ns and 2.22 ns; the slowest cell is a 1, whose node A stalls until B falls through M12 and then reaches 90 % through P11, and the drawn cell's wiring on B and A adds about 0.6 ns; P11 shortened to 0.3 um was the last attempt (doc/notes/write-time-p11.md, doc/notes/drawn-cell-write-time.md)
-- `wmargin_mean_ss_cold`: tool: signoff reads each out_of_reach record of the locked limits as a file name and reports the row as an error; measured mean 47.1 mV, sigma 11.8 mV at ss_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller), against 100 mV at mean minus 4 sigma; out of reach by the write inequality (doc/notes/write-inequality.md)
-- `wmargin_mean_fs_cold`: tool: signoff reads each out_of_reach record of the locked limits as a file name and reports the row as an error; measured mean 36.7 mV, sigma 11.9 mV at fs_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller), against 100 mV at mean minus 4 sigma; out of reach by the write inequality (doc/notes/write-inequality.md)
-- `wmargin_4sigma_ss_cold_mv`: -0.3 mV from the ss_cold wmargin rows, against 100 mV; reached at 1.7 V (100.6 mV, doc/notes/write-inequality.md)
-- `wmargin_4sigma_fs_cold_mv`: -10.9 mV from the fs_cold wmargin rows, against 100 mV; reached at 1.8 V (doc/notes/write-inequality.md)
-- `standby_leakage_ratio`: 0.677 at ff_cold, 85 C, 1.95 V with every cell holding a 1 (extracted bitcell and foot controller); all zeros 0.154, checkerboard 0.182; the reverse junctions on the feet sink about as much as the all-ones cells leak into them, so the feet stay near 60 mV (doc/notes/all-ones-leakage.md)
-- `supply_current`: 517.4 uA at tt with the extracted bitcell and foot controller and the routed sequencer's delays in the bridges (442.6 uA on the schematics before those delays), over 450 uA; the drawn cells' bitline wiring, the phase-A pulse's replicas and dummy column, and the long standby devices added about 150 uA to the 367 uA of the first build, and the VLW follower's load alone takes about 60 uA; a narrower load lifted VLW to 0.77 V (doc/notes/supply-current.md)
-- `row_write_time`: 2.99 ns at ss_cold and 2.85 ns at fs_cold (extracted row under 15 extracted load rows, row_write bench), over 2.5 ns; tt, ff_cold and sf_hot give 2.09 ns to 2.20 ns; node A of a written 1 stalls until B falls through M12, and the drawn cell's wiring on B and A adds about 0.6 ns over the schematic (2.31 ns and 2.22 ns in the write bench on the schematic); P11 at 0.3 um was the last attempt (doc/notes/drawn-cell-write-time.md)
+- `write_time`: 2.98 ns at ss_cold and 2.81 ns at fs_cold (write bench, extracted bitcell and foot controller, CI run of 30a1fb6), over 2.5 ns; the slowest cell is a 1, whose node A stalls at V(WWL) - Vt(M13) until B falls through M12 and then reaches 90 % through P11, and the drawn cell's wiring on B and A adds about 0.6 ns over the schematic; P11 shortened to 0.3 um was the last attempt (doc/notes/write-time-p11.md, doc/notes/drawn-cell-write-time.md); the VH write assist that would shorten it is not built
+- `wmargin_mean_ss_cold`: measured mean 43.3 mV, sigma 11.9 mV at ss_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller, CI run of 30a1fb6), against 100 mV at mean minus 4 sigma; out of reach by the write inequality, four recorded attempts in doc/attempts/write-margin-1.md to -4.md
+- `wmargin_mean_fs_cold`: measured mean 32.8 mV, sigma 11.9 mV at fs_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller, CI run of 30a1fb6), against 100 mV at mean minus 4 sigma; out of reach by the write inequality, four recorded attempts in doc/attempts/write-margin-1.md to -4.md
+- `wmargin_4sigma_ss_cold_mv`: -4.4 mV from the ss_cold wmargin rows of the CI run of 30a1fb6, against 100 mV; the same bench reached 100.6 mV at 1.7 V before its bitline load was corrected (doc/notes/write-inequality.md)
+- `wmargin_4sigma_fs_cold_mv`: -14.8 mV from the fs_cold wmargin rows of the CI run of 30a1fb6, against 100 mV; the same bench reached 100 mV at 1.8 V before its bitline load was corrected (doc/notes/write-inequality.md)
+- `standby_leakage_ratio`: 0.677 at ff_cold, 85 C, 1.95 V with every cell holding a 1 (leak bench, extracted bitcell and foot controller, CI run of 30a1fb6); all zeros 0.154, checkerboard 0.182; the review of the drawn row puts the floor on node A's junction and on M11, whose gate and source both sit on the joined feet (doc/notes/all-ones-leakage.md), and its levers are not built
+- `supply_current`: 499.0 uA at tt (macro bench, extracted bitcell and foot controller, CI run of 30a1fb6), over 450 uA; write drivers 155.7 uA and write pulse generator 147.9 uA of 499.2 uA in a copy of that run split by block (doc/notes/supply-current.md); the VLW generator without a standing sink, cheaper replicas and one shared AST buffer are not built
+- `row_write_time`: 2.99 ns at ss_cold and 2.85 ns at fs_cold (extracted row under 15 extracted load rows, row_write bench, CI run of 30a1fb6), over 2.5 ns; tt, ff_cold and sf_hot give 2.09 ns to 2.20 ns; the same stall of a written 1 as write_time (doc/notes/drawn-cell-write-time.md)
 
 ## Write margin against supply
 
@@ -138,11 +138,11 @@ The write margin rows miss at ss_cold and fs_cold at 1.6 V, because a 1 reaches 
 
 | Corner | Supply | Mean | Sigma | Mean - 4 sigma | Run |
 |---|---|---|---|---|---|
-| ss_cold | 1.6 V | 47.1 mV | 11.8 mV | -0.3 mV | clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow) |
+| ss_cold | 1.6 V | 43.3 mV | 11.9 mV | -4.4 mV | the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow) |
 | ss_cold | 1.7 V | 147.5 mV | 11.7 mV | 100.6 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | ss_cold | 1.8 V | 235.0 mV | 11.5 mV | 188.9 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | ss_cold | 1.95 V | 360.8 mV | 11.3 mV | 315.6 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
-| fs_cold | 1.6 V | 36.7 mV | 11.9 mV | -10.9 mV | clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow) |
+| fs_cold | 1.6 V | 32.8 mV | 11.9 mV | -14.8 mV | the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow) |
 | fs_cold | 1.7 V | 127.4 mV | 11.8 mV | 80.1 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | fs_cold | 1.8 V | 214.2 mV | 11.7 mV | 167.5 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | fs_cold | 1.95 V | 341.5 mV | 11.5 mV | 295.7 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
@@ -155,12 +155,12 @@ The lowest supply of those run at which the write margin reaches 100 mV at mean 
 
 | Corner | Bench | 1.5 V | 1.6 V | 1.7 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|
-| tt | read | 0.6884 ns | 0.5873 ns | 0.514 ns | 0.4593 ns | 0.4004 ns |
-| ss_cold | read | 0.9846 ns | 0.8033 ns | 0.6779 ns | 0.5868 ns | 0.4908 ns |
-| tt | write | 2.266 ns | 2.089 ns | 1.84 ns | 1.677 ns | 1.466 ns |
-| ss_cold | write | failed | 2.978 ns | 1.887 ns | 1.664 ns | 1.441 ns |
+| tt | read | 0.5427 ns | 0.4636 ns | 0.4032 ns | 0.3626 ns | 0.315 ns |
+| ss_cold | read | 0.7671 ns | 0.6249 ns | 0.5274 ns | 0.4598 ns | 0.3838 ns |
+| tt | write | 2.254 ns | 2.076 ns | 1.831 ns | 1.673 ns | 1.467 ns |
+| ss_cold | write | failed | 2.977 ns | 1.879 ns | 1.657 ns | 1.423 ns |
 
-The write bench failed at ss_cold, 1.5 V. Its log reports 79 errors, the first being "cycle 1 bit 0 holds 0.0708188 V". The specification's supply range starts at 1.6 V.
+The write bench failed at ss_cold, 1.5 V. Its log reports 79 errors, the first being "cycle 1 bit 0 holds 0.0708684 V". The specification's supply range starts at 1.6 V.
 
 The time stays within 2.5 ns for read at tt from 1.5 V, read at ss_cold from 1.5 V, write at tt from 1.5 V, write at ss_cold from 1.7 V.
 
@@ -172,10 +172,10 @@ Each point is one run of the read or write bench at that supply and the corner's
 
 | Bench, corner | 1.5 V | 1.6 V | 1.7 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|
-| hold, tt | 390.9 / 6.3 / 365.9 | 419.7 / 6.3 / 394.4 | 448.3 / 6.3 / 423.0 | 477.1 / 6.3 / 451.8 | 520.0 / 6.4 / 494.5 |
-| hold, ss_cold | 428.6 / 6.3 / 403.2 | 457.0 / 6.5 / 431.1 | 485.2 / 6.4 / 459.5 | 513.0 / 6.3 / 487.6 | 554.6 / 6.4 / 529.0 |
-| wmargin, tt | 146.1 / 12.6 / 95.7 | 242.1 / 12.5 / 192.0 | 327.3 / 12.0 / 279.5 | 408.9 / 12.0 / 360.9 | 532.5 / 12.0 / 484.6 |
-| wmargin, ss_cold | -62.9 / 12.7 / -113.6 | 47.1 / 12.7 / -3.7 | 147.4 / 12.3 / 98.1 | 235.0 / 12.1 / 186.6 | 361.2 / 12.0 / 313.4 |
+| hold, tt | 390.9 / 6.4 / 365.4 | 419.7 / 6.3 / 394.5 | 448.3 / 6.3 / 423.2 | 477.0 / 6.3 / 451.9 | 520.0 / 6.4 / 494.5 |
+| hold, ss_cold | 428.5 / 6.3 / 403.1 | 456.9 / 6.4 / 431.5 | 485.0 / 6.4 / 459.3 | 512.9 / 6.4 / 487.5 | 554.6 / 6.5 / 528.7 |
+| wmargin, tt | 144.3 / 12.8 / 93.2 | 241.5 / 12.3 / 192.3 | 327.2 / 11.8 / 279.9 | 408.8 / 11.8 / 361.4 | 532.9 / 11.8 / 485.9 |
+| wmargin, ss_cold | -65.1 / 12.8 / -116.3 | 43.3 / 12.8 / -8.0 | 144.7 / 12.3 / 95.4 | 233.7 / 12.5 / 183.7 | 361.4 / 11.8 / 314.2 |
 
 Each cell gives the mean, the sigma and the mean minus 4 sigma in mV, from 20 mismatch samples with fixed seeds (schematic, extracted bitcell and foot controller), fewer than the 50 of the sign-off rows.
 
@@ -185,25 +185,25 @@ Each cell gives the mean, the sigma and the mean minus 4 sigma in mV, from 20 mi
 |---|---|---|---|
 | Array in standby (`standby_leakage_30na`, stretch) | 13.05 nA | at most 30 nA | ff_cold, 85 C, 1.8 V |
 | Whole macro in standby (`standby_macro`) | 41.24 nA | at most 200 nA | ff_cold, 85 C, 1.95 V |
-| Array standby over grounded feet (`standby_leakage_ratio`) | 0.6768 | at most 0.5 | ff_cold, 85 C, 1.95 V, worst pattern |
+| Array standby over grounded feet (`standby_leakage_ratio`) | 0.6771 | at most 0.5 | ff_cold, 85 C, 1.95 V, worst pattern |
 
-These come from clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow) with the extracted bitcell and foot controller. The whole macro counts the array, the foot controllers, the column periphery, the pulse generator, the row decoders and the input buffers.
+These come from the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow) with the extracted bitcell and foot controller. The whole macro counts the array, the foot controllers, the column periphery, the pulse generator, the row decoders and the input buffers.
 
 | Pattern | Array, standby | Array, grounded feet | Ratio | Feet | Whole macro |
 |---|---|---|---|---|---|
-| all ones | 2.144 nA | 3.168 nA | 0.6768 | 60.51 mV | 28.8 nA |
-| all zeros | 14.59 nA | 94.95 nA | 0.1537 | 274.9 mV | 41.24 nA |
-| checkerboard | 8.94 nA | 49.06 nA | 0.1822 | 245.1 mV | 35.59 nA |
+| all ones | 2.144 nA | 3.167 nA | 0.6771 | 60.51 mV | 28.8 nA |
+| all zeros | 14.59 nA | 94.95 nA | 0.1536 | 274.9 mV | 41.24 nA |
+| checkerboard | 8.939 nA | 49.06 nA | 0.1822 | 245.1 mV | 35.59 nA |
 
-The patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every cell holding a 1 the cells leak little into the feet, and the reverse junctions on the feet sink about as much, so the feet rise only to 60.51 mV and the ratio is 0.6768.
+The patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every cell holding a 1 the feet rise only to 60.51 mV and the ratio is 0.6771. doc/notes/all-ones-leakage.md gives what is known of the cause.
 
 ![Standby current against temperature](plots/leak_temperature.png)
 
 | Temperature | Array, standby | Array, grounded feet | Ratio | Whole macro | Run |
 |---|---|---|---|---|---|
-| -40 C | 0.1599 nA | 1.062 nA | 0.2024 | 0.5755 nA | `make sweep-leak`, build/sweep/leak-ff_cold--40, 2026-12-25 |
-| 27 C | 0.7737 nA | 5.345 nA | 0.3564 | 1.879 nA | `make sweep-leak`, build/sweep/leak-ff_cold-27, 2026-12-25 |
-| 85 C | 14.59 nA | 94.94 nA | 0.6763 | 41.24 nA | `make sweep-leak`, build/sweep/leak-ff_cold-85, 2026-12-25 |
+| -40 C | 0.1599 nA | 1.064 nA | 0.2019 | 0.5755 nA | `make sweep-leak`, build/sweep/leak-ff_cold--40, 2026-12-25 |
+| 27 C | 0.7737 nA | 5.35 nA | 0.3543 | 1.879 nA | `make sweep-leak`, build/sweep/leak-ff_cold-27, 2026-12-25 |
+| 85 C | 14.59 nA | 94.95 nA | 0.6771 | 41.24 nA | `make sweep-leak`, build/sweep/leak-ff_cold-85, 2026-12-25 |
 
 At each temperature the array currents are those of the pattern with the highest standby current, and the ratio and the whole macro are the highest of the three patterns (ff, 1.95 V, schematic, extracted bitcell and foot controller).
 
@@ -215,8 +215,8 @@ M12 stays on the row's VL2. A first form of the deck put M12 on the boosted foot
 
 | Corner | Without boost | With boost | Cost | Cost, share | Read-1 bitline, lowest with boost | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.4469 ns | 0.2624 ns | 0.1846 ns | 41 % | 54 % | `make read-boost`, build/sweep/boost-tt, 2026-12-25 |
-| ss_cold | 0.7806 ns | 0.3592 ns | 0.4213 ns | 54 % | 90 % | `make read-boost`, build/sweep/boost-ss_cold, 2026-12-25 |
+| tt | 0.3488 ns | 0.2105 ns | 0.1382 ns | 40 % | 36 % | `make read-boost`, build/sweep/boost-tt, 2026-12-25 |
+| ss_cold | 0.6023 ns | 0.2877 ns | 0.3145 ns | 52 % | 85 % | `make read-boost`, build/sweep/boost-ss_cold, 2026-12-25 |
 
 ## Bit failures against supply
 
@@ -226,11 +226,11 @@ These figures come from the model (build/model/model.json, run of 2026-12-25), n
 
 | Corner | Condition | Read access, model | Read access, read bench | Error | Hold margin at 1.6 V, mean (sigma) | Write margin at 1.6 V, mean (sigma) | Array standby, checkerboard |
 |---|---|---|---|---|---|---|---|
-| ff_cold | 1.95 V, -40 C | 0.2854 ns | 0.3012 ns | 5.3 % | 457 mV (5.9 mV) | 202 mV (13.3 mV) | 1.902 nA |
-| fs_cold | 1.6 V, -40 C | 0.6549 ns | 0.6857 ns | 4.5 % | 521 mV (5.9 mV) | 28 mV (13.2 mV) | 1.464 nA |
-| sf_hot | 1.6 V, 85 C | 0.4848 ns | 0.5117 ns | 5.3 % | 439 mV (5.9 mV) | 456 mV (15.2 mV) | 7.325 nA |
-| ss_cold | 1.6 V, -40 C | 0.7625 ns | 0.8033 ns | 5.1 % | 491 mV (5.9 mV) | 43 mV (12.6 mV) | 1.468 nA |
-| tt | 1.8 V, 27 C | 0.4337 ns | 0.4593 ns | 5.6 % | 491 mV (5.9 mV) | 239 mV (13.7 mV) | 1.806 nA |
+| ff_cold | 1.95 V, -40 C | 0.2222 ns | 0.2378 ns | 6.6 % | 457 mV (5.9 mV) | 202 mV (13.3 mV) | 1.902 nA |
+| fs_cold | 1.6 V, -40 C | 0.5063 ns | 0.5355 ns | 5.5 % | 521 mV (5.9 mV) | 28 mV (13.2 mV) | 1.464 nA |
+| sf_hot | 1.6 V, 85 C | 0.3758 ns | 0.4005 ns | 6.2 % | 439 mV (5.9 mV) | 456 mV (15.2 mV) | 7.325 nA |
+| ss_cold | 1.6 V, -40 C | 0.5849 ns | 0.6249 ns | 6.4 % | 491 mV (5.9 mV) | 43 mV (12.6 mV) | 1.468 nA |
+| tt | 1.8 V, 27 C | 0.3367 ns | 0.3626 ns | 7.1 % | 491 mV (5.9 mV) | 239 mV (13.7 mV) | 1.806 nA |
 
 On the model's supply grid (1.5, 1.6, 1.7, 1.8, 1.9 and 1.95 V) the write margin reaches 100 mV at mean minus 4 sigma from: ff_cold 1.6 V, fs_cold 1.8 V, sf_hot 1.5 V, ss_cold 1.8 V, tt 1.6 V. doc/model.md describes the model and compares it with the benches.
 
@@ -242,8 +242,8 @@ The drawn row is sixteen bitcells and their foot controller, 78.2 um by 5.5 um, 
 
 ## Runs
 
-- Sign-off figures: clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow), report of 2026-12-25, verdict OPEN.
-- Drawn row: clean-clone CI run of 2026-12-25 at commit d0f919f (build/signoff/tolrow_row), report of 2026-12-25, verdict OPEN.
+- Sign-off figures: the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow), report of 2026-12-25, verdict OPEN.
+- Drawn row: the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow_row), report of 2026-12-25, verdict OPEN.
 - read-tt: `make sweep-access`, build/sweep/read-tt, run of 2026-12-25
 - read-ss_cold: `make sweep-access`, build/sweep/read-ss_cold, run of 2026-12-25
 - write-tt: `make sweep-access`, build/sweep/write-tt, run of 2026-12-25
