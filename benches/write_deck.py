@@ -47,6 +47,7 @@ CHECK_AFTER_NS = 1.1
 SPINE_FF = 1.2
 CELL_WBL_FF = 1.42
 
+
 def level(value):
     return "{vdd}" if value else "0"
 
@@ -380,7 +381,7 @@ def margin_deck():
     one = f"v(xrow.xbit{BIT}.a)"
     zero = f"v(xrow.xbit{ZERO_BIT}.a)"
     restore = [int(bit == ZERO_BIT) for bit in BITS]
-    # WPH falls at 5.05 ns and the wordline is low by about 6.9 ns at ss, 1.6 V, 85 C, so each trial stops at 8 ns
+    # WPH falls at 5.05 ns and the wordline is low by about 6.9 ns at ss, 1.6 V, 85 C, so the first trial stops at 8 ns
     stop = PERIOD / 2 + 3
     lines = preamble("write margin of one row, wordline level found by bisection under a 16-row bitline load")
     lines += [
