@@ -17,10 +17,7 @@ def run_spans(top):
     if not top.is_dir():
         raise FileNotFoundError(f"{top} is not a folder")
     spans = []
-    for command in sorted(top.rglob("*.cmd")):
-        folder = command.parent
-        if any(span_folder == folder for span_folder, _ in spans):
-            continue
+    for folder in sorted({command.parent for command in top.rglob("*.cmd")}):
         # lstat, because a link to a file built before the run (d_cosim's model) carries that file's time
         times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
         spans.append((folder, max(times) - min(times)))

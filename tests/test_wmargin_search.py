@@ -8,10 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from write_deck import BOTTOM_MV, TOP_MV, margin_search  # noqa: E402
+from write_deck import BOTTOM_MV, HALVINGS, TOP_MV, margin_search  # noqa: E402
 
 SUPPLY = 1.6
-STEP_MV = (TOP_MV - BOTTOM_MV) / 2 ** 9
+STEP_MV = (TOP_MV - BOTTOM_MV) / 2 ** HALVINGS
 
 
 def run_search(tmp_path, one_mv, zero_mv, wordline_falls=True):
