@@ -17,9 +17,9 @@ EDGE = 0.2
 # DATA holds the edges of a written 0. Those of a 1 come about 0.1 ns earlier, but either way the
 # bitlines have settled well before the wordline rises.
 DATA = {"ZERO": 0.33, "GN": 0.57}
-WINDOW = {"GN": (2.04, 4.23), "GL": (2.12, 4.29)}
-PHASE = (1.85, 6.36)
-ASSIST = (2.03, 4.47)
+WINDOW = {"GN": (2.01, 4.36), "GL": (2.08, 4.42)}
+PHASE = (1.85, 6.35)
+ASSIST = (2.01, 4.61)
 
 
 def wave(name, node, levels):

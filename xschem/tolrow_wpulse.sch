@@ -320,37 +320,37 @@ C {lab_pin.sym} 1520 2370 0 0 {name=l203 lab=VDD}
 C {lab_pin.sym} 1480 2400 0 0 {name=l204 lab=GO}
 C {lab_pin.sym} 1520 2430 0 0 {name=l205 lab=C1}
 C {lab_pin.sym} 1520 2400 0 0 {name=l206 lab=VDD}
-T {long channel, sets the pulse width} 1560 2360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=NC1 L=1.05 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long channel, resets the chain once GO falls} 1560 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=NC1 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l207 lab=C1}
 C {lab_pin.sym} -20 2600 0 0 {name=l208 lab=GO}
 C {lab_pin.sym} 20 2630 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 20 2600 0 0 {name=l210 lab=VSS}
-T {long channel, sets the pulse width} 60 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2600 0 0 {name=PC2 L=1.05 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {short, so that PC2 holds the delay} 60 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2600 0 0 {name=PC2 L=1.75 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 480 2600 0 0 {name=l212 lab=C1}
 C {lab_pin.sym} 520 2630 0 0 {name=l213 lab=C2}
 C {lab_pin.sym} 520 2600 0 0 {name=l214 lab=VDD}
-T {long channel, sets the pulse width} 560 2560 0 0 0.2 0.2 {}
+T {long channel, sets the assist window, and slows little when hot} 560 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2600 0 0 {name=NC2 L=1.05 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2570 0 0 {name=l215 lab=C2}
 C {lab_pin.sym} 980 2600 0 0 {name=l216 lab=C1}
 C {lab_pin.sym} 1020 2630 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 1020 2600 0 0 {name=l218 lab=VSS}
-T {long channel, sets the pulse width} 1060 2560 0 0 0.2 0.2 {}
+T {long channel, resets the chain once GO falls} 1060 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2600 0 0 {name=PC3 L=1.05 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l219 lab=VDD}
 C {lab_pin.sym} 1480 2600 0 0 {name=l220 lab=C2}
 C {lab_pin.sym} 1520 2630 0 0 {name=l221 lab=C3}
 C {lab_pin.sym} 1520 2600 0 0 {name=l222 lab=VDD}
-T {long channel, sets the pulse width} 1560 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=NC3 L=1.05 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long channel, resets the chain once GO falls} 1560 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=NC3 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l223 lab=C3}
 C {lab_pin.sym} -20 2800 0 0 {name=l224 lab=C2}
 C {lab_pin.sym} 20 2830 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 20 2800 0 0 {name=l226 lab=VSS}
-T {long channel, sets the pulse width} 60 2760 0 0 0.2 0.2 {}
+T {short, so that C3 falls quickly into the AST gate} 60 2760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 2800 0 0 {name=PC4 L=1.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 2770 0 0 {name=l227 lab=VDD}
 C {lab_pin.sym} 480 2800 0 0 {name=l228 lab=C3}
