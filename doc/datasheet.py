@@ -134,8 +134,8 @@ def read_configuration(path):
     else:
         drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
     return {"path": path, "limits_path": config["include"], "specs": limits.get("spec", []),
-            "goals": limits.get("goal", []), "corners": [c["name"] for c in limits.get("corner", [])],
-            "drawn": drawn, "whole": "layout" in library}
+            "own": config.get("spec", []), "goals": limits.get("goal", []),
+            "corners": [c["name"] for c in limits.get("corner", [])], "drawn": drawn, "whole": "layout" in library}
 
 
 def read_pending(path):
@@ -323,10 +323,19 @@ def markdown_table(header, rows):
 
 # the specification table
 
+def with_own_rows(configuration):
+    """The locked rows, each followed by the project's own rows that read its figure at a further condition."""
+    specs = []
+    for spec in configuration["specs"]:
+        specs.append(spec)
+        specs += [own for own in configuration.get("own", []) if own.get("figure") == spec["figure"]]
+    return specs
+
+
 def spec_rows(configuration, records, report, run_name, tag):
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
     rows = []
-    for spec in configuration["specs"]:
+    for spec in with_own_rows(configuration):
         sense = sense_of(spec)
         picked = figures_by_corner(records, spec["name"], sense)
         unit = f" {spec['unit']}" if spec.get("unit") else ""
@@ -644,7 +653,8 @@ def write_datasheet(args):
 
     add("## Specification\n")
     add(f"Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its "
-        f"figure at each corner. The figures of the rows marked tolrow come from {run}, and those marked "
+        f"figure at each corner, and below it each row of the project's own that holds the same figure at a "
+        f"further point of the specification's ranges. The figures of the rows marked tolrow come from {run}, and those marked "
         f"tolrow_row from {row_run}. "
         f"The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their "
         f"extracted layout and every other block from its schematic (\"{extracted}\"). "

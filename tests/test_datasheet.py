@@ -148,3 +148,42 @@ def test_margin_points_keep_the_sweep_corner(tmp_path):
     assert datasheet.margin_points(sweep, "hold", "tt") == [(1.6, 419.7, 6.3)]
     with pytest.raises(datasheet.InputError):
         datasheet.margin_points(sweep, "hold", "ss_cold")
+
+
+def test_own_row_follows_the_locked_row_with_its_figure(tmp_path):
+    configuration = {
+        "corners": ["tt", "ss_cold"], "drawn": [], "whole": False,
+        "specs": [{"name": "write_time", "figure": "write.t_write_ns", "max": 2.5, "unit": "ns"},
+                  {"name": "read_access", "figure": "read.t_access_ns", "max": 2.5, "unit": "ns"}],
+        "own": [{"name": "write_pulse_gap", "figure": "write.wwl_gap_ns", "min": 1, "unit": "ns"},
+                {"name": "write_time_ss_hot", "figure": "write.t_write_ns", "max": 2.5, "unit": "ns",
+                 "corners": ["ss_cold"], "at": {"temp": 85}}],
+    }
+    path = write(tmp_path, HEADER
+                 + "write_time,tt,1.51,ns,schematic\n"
+                 + "write_time,ss_cold,2.98,ns,schematic\n"
+                 + "write_time_ss_hot,ss_cold temp=85.0,2.29,ns,schematic\n"
+                 + "read_access,tt,0.36,ns,schematic\n"
+                 + "read_access,ss_cold,0.62,ns,schematic\n")
+    report = {"checks": {"spec": {"items": [{"name": "write_time", "status": "fail", "pending": True},
+                                            {"name": "write_time_ss_hot", "status": "pass"},
+                                            {"name": "read_access", "status": "pass"}]}}}
+    rows = datasheet.spec_rows(configuration, datasheet.read_values(path), report, "run", "tolrow")
+    assert [row[0] for row in rows] == ["`write_time`", "`write_time_ss_hot` (85 C)", "`read_access`"]
+    assert rows[1][1:5] == ["at most 2.5 ns", "n/a", "2.29 ns", "schematic"]
+    assert rows[1][-1] == "met"
+
+
+def test_own_row_without_its_figure_fails(tmp_path):
+    configuration = {
+        "corners": ["tt", "ss_cold"], "drawn": [], "whole": False,
+        "specs": [{"name": "write_time", "figure": "write.t_write_ns", "max": 2.5, "unit": "ns"}],
+        "own": [{"name": "write_time_ss_hot", "figure": "write.t_write_ns", "max": 2.5, "unit": "ns",
+                 "corners": ["tt", "ss_cold"], "at": {"temp": 85}}],
+    }
+    path = write(tmp_path, HEADER
+                 + "write_time,tt,1.51,ns,schematic\n"
+                 + "write_time,ss_cold,2.98,ns,schematic\n"
+                 + "write_time_ss_hot,ss_cold temp=85.0,2.29,ns,schematic\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.spec_rows(configuration, datasheet.read_values(path), {"checks": {}}, "run", "tolrow")
