@@ -267,3 +267,8 @@ The build with the drawn row was reviewed by reading its netlists, notes and fig
      - serious
      - Open. The write benches are to drive their inputs with the routed delays, the dummy write column is to be launched by a signal with the data's timing, and the flow's loop budget is to take fs_cold as well. None of this is built yet.
      - write rows ``write_start_margin``, ``write_pulse_gap`` and ``write_pulse_gap_ss_hot`` at every corner, met today on a bench that launches at the edge, and the macro bench
+   * - R27
+     - A written 0 at ss, 1.6 V, 85 C waits for AST, whose long NMOS chain stages slow when hot: 2.56 ns.
+     - moderate
+     - NC1 and NC3 at 0.3 um, PC2 at 1.75 um.
+     - write bench, row ``write_time_ss_hot``

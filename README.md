@@ -30,38 +30,38 @@ Tolrow is a 16-word by 16-bit dual-port SRAM macro for SKY130, with one write po
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/tolrow.toml that .ci/run made on a clean clone of commit 30a1fb6 with an empty HOME, 2026-12-25 (report in build/signoff/tolrow/report.json), unless the row says otherwise. The bitcell and the foot controller are simulated from their extracted layout, and the other leaf cells from their schematics inside the hand-written row, array and macro.
+Every figure below comes from the `signoff run` of signoff/tolrow.toml that .ci/run made on a clean clone of commit 7f585cc with an empty HOME, 2026-12-26 (report in build/signoff/tolrow/report.json), unless the row says otherwise. The bitcell and the foot controller are simulated from their extracted layout, and the other leaf cells from their schematics inside the hand-written row, array and macro.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Whole macro, bit errors (`function_typ`, `function`) | 0 | 0 at every corner (72 checked samples each) | macro bench, five corners | met |
 | Wake-up from settled standby, bit errors (own row) | 0 | 0 at every corner; feet start at 201 mV (sf_hot) or more | wake bench | met |
-| Supply current, both ports at 100 MHz | 450 uA | 499.0 uA | macro bench, tt | missed |
+| Supply current, both ports at 100 MHz | 450 uA | 493.4 uA | macro bench, tt | missed |
 | Read access, RWL to SO | 2.5 ns | 0.62 ns worst (ss_cold) | read bench | met |
 | Precharge from parked or read level (own rows) | 3 ns | 0.71 ns worst (ss_cold) | read bench | met |
-| Write, WWL to 90 % or 10 % | 2.5 ns | 1.67 (tt), 2.98 (ss_cold), 1.11 (ff_cold), 2.81 (fs_cold), 2.23 ns (sf_hot) | write bench | missed at ss_cold and fs_cold |
-| Write of the drawn row alone (tolrow_row) | 2.5 ns | 2.20 (tt), 2.99 (ss_cold), 2.19 (ff_cold), 2.85 (fs_cold), 2.09 ns (sf_hot) | row_write bench, signoff/tolrow_row.toml, extracted row | missed at ss_cold and fs_cold |
-| Write pulse gap before the edge (own rows) | 1 ns | 3.12 ns worst (ss_cold), 3.16 ns at ss, 1.6 V, 85 C | write bench | met |
-| Wordline spare after the slowest cell (own row) | 0.3 ns | 1.17 ns worst (fs_cold) | write bench | met |
-| Write start after the replicas (own row) | 0.1 ns | 0.29 ns (ff_cold) | write bench | met |
-| VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 6.2 mV worst (VL1, ss_cold) | write bench | met |
+| Write, WWL to 90 % or 10 % | 2.5 ns | 1.51 (tt), 2.98 (ss_cold), 1.04 (ff_cold), 2.80 (fs_cold), 2.03 ns (sf_hot); 2.29 ns at ss, 1.6 V, 85 C, a written 0 (own row `write_time_ss_hot`) | write bench | missed at ss_cold and fs_cold, met at ss, 1.6 V, 85 C |
+| Write of the drawn row alone (tolrow_row) | 2.5 ns | 2.34 (tt), 3.00 (ss_cold), 2.32 (ff_cold), 2.85 (fs_cold), 2.22 ns (sf_hot) | row_write bench, signoff/tolrow_row.toml, extracted row | missed at ss_cold and fs_cold |
+| Write pulse gap before the edge (own rows) | 1 ns | 3.12 ns worst (ss_cold), 3.15 ns at ss, 1.6 V, 85 C | write bench | met |
+| Wordline spare after the slowest cell (own row) | 0.3 ns | 1.15 ns worst (fs_cold) | write bench | met |
+| Write start after the replicas (own row) | 0.1 ns | 0.27 ns (ff_cold) | write bench | met |
+| VLW and VL1 at rest after a one-0 word (own rows) | 50 mV | 6.5 mV worst (VL1, ss_cold) | write bench | met |
 | Hold margin at 1.6 V, mean - 4 sigma (the N-curve's voltage margin, doc/notes/hold-bench-method.md) | 60 mV | 345 mV worst (sf_hot: mean 372 mV, sigma 6.8 mV) | hold bench, 50 samples a corner | met |
 | Hold margin at 1.5 V, every sample (stretch) | 0 mV | 329 mV lowest (sf_hot) | hold bench, 50 samples a corner | met |
-| Write margin at 1.6 V, mean - 4 sigma | 100 mV | 195 (tt), 146 (ff_cold), 368 (sf_hot), -4.4 (ss_cold), -14.8 mV (fs_cold) | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold, out of reach (doc/attempts) |
-| Standby leakage against grounded feet | 0.5 | 0.677 (all ones), 0.154 (all zeros), 0.182 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
+| Write margin at 1.6 V, mean - 4 sigma | 100 mV | 192 (tt), 148 (ff_cold), 365 (sf_hot), -3.4 (ss_cold), -14.8 mV (fs_cold) | wmargin bench, 50 samples a corner | missed at ss_cold and fs_cold, out of reach (doc/attempts) |
+| Standby leakage against grounded feet | 0.5 | 0.676 (all ones), 0.154 (all zeros), 0.182 (checkerboard) | leak bench, ff_cold, 85 C, 1.95 V | missed |
 | Standby array leakage at 1.8 V (stretch) | 30 nA | 13.0 nA | leak bench, ff_cold, 85 C | met |
-| Whole macro in standby (own row) | 200 nA | 41.2 nA | leak bench, ff_cold, 85 C, 1.95 V | met |
+| Whole macro in standby (own row) | 200 nA | 41.3 nA | leak bench, ff_cold, 85 C, 1.95 V | met |
 | Model read access against the read deck | 15 % | 7.1 % worst (tt) | model bench | met |
 
 The write time and the write margin at the slow-NMOS corners, the all-ones standby ratio and the supply current miss their limits. signoff/pending lists each with its figure, and the notes in doc/notes give the causes: the write of a 1 through the single access device (write-inequality.md, drawn-cell-write-time.md, and the four recorded attempts in doc/attempts), the all-ones leakage (all-ones-leakage.md) and the current of the write port (supply-current.md, with its split by block). The write margin reaches 100 mV at mean minus 4 sigma from 1.7 V at ss_cold and from 1.8 V at fs_cold in the runs of `make wmargin-supply` recorded in write-inequality.md, which were made before the wmargin bench's bitline load was corrected.
 
 Since the CI run of commit d0f919f, the array and the benches count the drawn bitline metal once (doc/notes/supply-current.md). That took the supply current at tt from 518.3 uA to 499.2 uA on the same pattern (the two runs of doc/notes/supply-current.md), the read access at ss_cold from 0.80 ns to 0.62 ns, and the mean write margin at ss_cold from 47.1 mV to 43.3 mV, because the wmargin bench's lumped load rows now carry the drawn cell's bitline.
 
-The crossings of the operating ranges (ss, ff and fs at 1.6 V and 85 C) met every row of the read, write and hold benches in the runs of doc/notes/crossings.md, made before the bitline correction; they were not run again.
+The write bench also runs at ss, 1.6 V, 85 C in every CI run, because a written 0 waits there for the assist window, which is longest at that point. The own row `write_time_ss_hot` holds it to 2.5 ns, and this run gives 2.29 ns (doc/notes/assist-window-temperature.md). The other crossings of the operating ranges (ff and fs at 1.6 V and 85 C, and the read and hold benches at ss, 1.6 V, 85 C) met every row in the runs of doc/notes/crossings.md, which were made on an earlier circuit and not run again.
 
 ### Model
 
-The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The read access figures below come from the model bench of the CI run named above, and the write margins and the lowest supply from `make model` on the same sources (2026-12-25), both model figures with the extracted bitcell and foot controller.
+The Python model (doc/model.md) takes its parameters from block simulations of the same netlist at each corner and predicts the read access time, the hold and write margins with their sigma, the array leakage and a bit-failure estimate from 1.5 V to 1.95 V. The model bench compares its read access time with the read deck on the same corner (row `model_read_agreement`, at most 15 %). The read access figures below come from the model bench of the CI run named above, and the write margins and the lowest supply from `make model` on the same sources (2026-12-26), both model figures with the extracted bitcell and foot controller.
 
 | Corner | Read access, model | Read access, read deck | Error | Write margin at 1.6 V, model, mean (sigma) | Lowest supply for 100 mV at 4 sigma, model |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The Python model (doc/model.md) takes its parameters from block simulations of t
 | fs_cold | 0.506 ns | 0.536 ns | 5.5 % | 28.2 mV (13.2 mV) | 1.8 V |
 | sf_hot | 0.376 ns | 0.401 ns | 6.2 % | 455.7 mV (15.2 mV) | 1.5 V |
 
-The model's mean write margin lies within 10 mV of the wmargin bench's at tt, ss_cold, ff_cold and fs_cold, and 43 mV above it at sf_hot (doc/model.md). The lowest supply is read on the model's grid of 1.5, 1.6, 1.7, 1.8, 1.9 and 1.95 V. Its bit-failure estimate and the figures against supply are in doc/datasheet.md.
+The model's mean write margin lies within 10 mV of the wmargin bench's at tt, ss_cold, ff_cold and fs_cold, and 47 mV above it at sf_hot (doc/model.md). The lowest supply is read on the model's grid of 1.5, 1.6, 1.7, 1.8, 1.9 and 1.95 V. Its bit-failure estimate and the figures against supply are in doc/datasheet.md.
 
 ### Sequencer
 
@@ -88,21 +88,21 @@ The sequencer's testbench (tests/seq/tolrow_seq_tb.sv) checks RD, COLL and READY
 
 ### CI time
 
-The clean-clone run of .ci/run on commit 30a1fb6 with an empty HOME took 3,315 s (55 minutes) on 8 cores with seven sign-off jobs, and 314.8 job-minutes: the sum, over every run folder that the two `signoff run` calls left in build/signoff, of the time from the folder's first file to its last (.ci/job_minutes.py). Building, the tests and the checks of the drawn row's layout add a few minutes of one core. Both are over the 30 minutes and 150 job-minutes aimed at (doc/notes/ci-time.md).
+The clean-clone run of .ci/run on commit 7f585cc with an empty HOME took 2,425 s (40 minutes) on 8 cores with seven sign-off jobs, 215.6 CPU-minutes (the user and system time of .ci/run and all it started, from `/usr/bin/time -v`) and 219.8 job-minutes: the sum, over every run folder that the two `signoff run` calls left in build/signoff, of the time from the folder's first file to its last (.ci/job_minutes.py). Both are over the 30 minutes and 150 job-minutes aimed at (doc/notes/ci-time.md).
 
 | Part | Runs | Job-minutes |
 |---|---|---|
-| macro bench | 5 | 106.8 |
-| wmargin bench | 250 | 90.6 |
-| wake bench | 5 | 35.2 |
-| hold bench | 500 | 23.2 |
-| write bench | 6 | 15.8 |
-| model bench | 5 | 8.2 |
-| leak, read, flow, seq and seq_reset benches | 10 | 6.8 |
-| faults of signoff/tolrow.toml | 3 | 19.0 |
-| signoff/tolrow_row.toml, row_write at five corners, DRC, LVS and its fault | | 9.2 |
+| macro bench | 5 | 76.9 |
+| wmargin bench | 250 | 57.7 |
+| wake bench | 5 | 23.8 |
+| hold bench | 500 | 17.4 |
+| write bench | 6 | 12.0 |
+| model bench | 5 | 4.7 |
+| leak, read, flow, seq and seq_reset benches | 10 | 4.4 |
+| faults of signoff/tolrow.toml | 3 | 15.1 |
+| signoff/tolrow_row.toml, row_write at five corners, DRC, LVS and its fault | | 7.6 |
 
-The run's own last lines printed 556.8 job-minutes, because the script then took the time of each d_cosim model link from the model it points to, built at the start of the run. The script now reads the link's own time, and the figures above come from it on the same run folders. On a machine with two cores .ci/run starts two jobs. With the run times of this run, which had seven jobs on eight cores, that is about 160 minutes, over CI's limit of 120; runs with two jobs on two cores are shorter than runs that share a machine with six others, so the real figure is lower by an amount that was not measured.
+On a machine with two cores .ci/run starts two jobs, and the same work needs at least 108 minutes (the CPU-minutes over two cores), close to CI's limit of 120. A run on two cores was not made.
 
 ## Layout
 
@@ -135,9 +135,9 @@ The row_write bench (benches/row_write.sp, typed out by benches/row_write_deck.p
 
 | Corner | tt | ss_cold | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Row write time, extracted row (limit 2.5 ns) | 2.20 ns | 2.99 ns | 2.19 ns | 2.85 ns | 2.09 ns |
+| Row write time, extracted row (limit 2.5 ns) | 2.34 ns | 3.00 ns | 2.32 ns | 2.85 ns | 2.22 ns |
 
-These come from the `signoff run` of signoff/tolrow_row.toml in the CI run of commit 30a1fb6 named above.
+These come from the `signoff run` of signoff/tolrow_row.toml in the CI run of commit 7f585cc named above.
 
 Four faults are planted in copies of the project, each a [[fault]] of the two configurations.
 
@@ -145,10 +145,10 @@ Four faults are planted in copies of the project, each a [[fault]] of the two co
 |---|---|---|
 | tests/faults/foot_drain_on_vss.patch | the shared drain of the foot's ground and assist switches drawn on the VSS track | LVS of tolrow_row |
 | tests/faults/rsense_precharge_copied.patch | the precharge device of tolrow_rsense a copy of the foot controller's standby PMOS (0.42/0.5), never resized | precharge_time at ss_cold (4.12 ns) and sf_hot (3.39 ns) against 3 ns (doc/notes/precharge-fault.md) |
-| tests/faults/rowdec_driver_long.patch | the last PMOS of every wordline driver 0.35 um long, the length of the decoder's standby header | write_pulse_width at ss_cold (-0.13 ns) and fs_cold (0.20 ns) against 0.3 ns; in a trial run before the bitline correction it moved the model's read access time at fs_cold from 0.655 ns to 0.737 ns |
+| tests/faults/rowdec_driver_long.patch | the last PMOS of every wordline driver 0.35 um long, the length of the decoder's standby header | write_pulse_width at ss_cold (0.11 ns) and fs_cold (0.24 ns) against 0.3 ns; in a trial run before the bitline correction it moved the model's read access time at fs_cold from 0.655 ns to 0.737 ns |
 | tests/faults/seq_standby_early.patch | SBY registered straight from STBY, one edge early | sequencer_bench, 1,083 failed checks |
 
-The figures that the faults miss by come from the faults check of the CI run of commit 30a1fb6. The model figures of the wordline-driver slip come from a single trial run at fs_cold (`signoff sim` on a patched copy, 2026-12-24) and were not run again.
+The figures that the faults miss by come from the faults check of the CI run of commit 7f585cc. The model figures of the wordline-driver slip come from a single trial run at fs_cold (`signoff sim` on a patched copy, 2026-12-24) and were not run again.
 
 ## Use
 

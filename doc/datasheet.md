@@ -63,11 +63,12 @@ When STBY is first seen high, the command registered at that edge is still serve
 
 ## Specification
 
-Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its figure at each corner. The figures of the rows marked tolrow come from the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow), and those marked tolrow_row from the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow_row). The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their extracted layout and every other block from its schematic ("schematic, extracted bitcell and foot controller"). A row is taken at the supply and temperature of each corner unless its name gives others. Where a row takes samples, the figure is the lowest sample at that corner. n/a marks a corner at which the specification states no row.
+Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its figure at each corner, and below it each row of the project's own that holds the same figure at a further point of the specification's ranges. The figures of the rows marked tolrow come from the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow), and those marked tolrow_row from the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow_row). The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their extracted layout and every other block from its schematic ("schematic, extracted bitcell and foot controller"). A row is taken at the supply and temperature of each corner unless its name gives others. Where a row takes samples, the figure is the lowest sample at that corner. n/a marks a corner at which the specification states no row.
 
 | Row | Limit | tt | ss_cold | ff_cold | fs_cold | sf_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `write_time` | at most 2.5 ns | 1.673 ns | 2.977 ns | 1.105 ns | 2.805 ns | 2.233 ns | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `write_time` | at most 2.5 ns | 1.509 ns | 2.981 ns | 1.04 ns | 2.805 ns | 2.033 ns | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `write_time_ss_hot` (85 C) | at most 2.5 ns | n/a | 2.293 ns | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
 | `read_access` | at most 2.5 ns | 0.3626 ns | 0.6249 ns | 0.2378 ns | 0.5355 ns | 0.4005 ns | schematic, extracted bitcell and foot controller | tolrow | met |
 | `hold_mean_tt` (1.6 V, mean of 50 samples) | at least 60 mV | 422.1 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
 | `hold_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 6.86 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
@@ -79,22 +80,22 @@ Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.tom
 | `hold_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 6.885 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `hold_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 60 mV | n/a | n/a | n/a | n/a | 372 mV | schematic, extracted bitcell and foot controller | tolrow | met |
 | `hold_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 6.759 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_tt` (1.6 V, mean of 50 samples) | at least 100 mV | 241.3 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `wmargin_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 11.54 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_ss_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | 43.32 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
-| `wmargin_sigma_ss_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | 11.92 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_ff_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | 192.6 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `wmargin_sigma_ff_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | 11.57 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_fs_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | 32.84 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
-| `wmargin_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 11.91 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `wmargin_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | n/a | 412.3 mV | schematic, extracted bitcell and foot controller | tolrow | met |
-| `wmargin_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 11.1 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6771 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `wmargin_mean_tt` (1.6 V, mean of 50 samples) | at least 100 mV | 238.8 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
+| `wmargin_sigma_tt` (1.6 V, sigma of 50 samples), stretch | none (recorded) | 11.59 mV | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_ss_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | 44.48 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `wmargin_sigma_ss_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | 11.98 mV | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_ff_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | 194 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
+| `wmargin_sigma_ff_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | 11.58 mV | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_fs_cold` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | 32.92 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `wmargin_sigma_fs_cold` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | 11.92 mV | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `wmargin_mean_sf_hot` (1.6 V, mean of 50 samples) | at least 100 mV | n/a | n/a | n/a | n/a | 408.8 mV | schematic, extracted bitcell and foot controller | tolrow | met |
+| `wmargin_sigma_sf_hot` (1.6 V, sigma of 50 samples), stretch | none (recorded) | n/a | n/a | n/a | n/a | 10.96 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
+| `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6764 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `standby_leakage_30na` (1.8 V, 85 C), stretch | at most 30 nA | n/a | n/a | 13.05 nA | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `hold_1v5` (1.5 V, lowest of 50 samples), stretch | at least 0 mV | 379.6 mV | 417.6 mV | 370.5 mV | 434.3 mV | 328.6 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `function_typ` | at most 0 | 0 | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
 | `function` | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic, extracted bitcell and foot controller | tolrow | met |
-| `supply_current` | at most 450 uA | 499 uA | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
+| `supply_current` | at most 450 uA | 493.4 uA | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `model_read_agreement` | at most 15 % | 7.146 % | 6.394 % | 6.554 % | 5.461 % | 6.178 % | model | tolrow | met |
 | `sequencer_bench` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `sequencer_reset` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
@@ -102,7 +103,7 @@ Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.tom
 | `flow_hold` | at least 0 ns | 0.2099 ns | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `flow_routing` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `flow_derate` | at least 5 % | 5 % | n/a | n/a | n/a | n/a | logic | tolrow | met |
-| `row_write_time` | at most 2.5 ns | 2.202 ns | 2.994 ns | 2.187 ns | 2.847 ns | 2.092 ns | extracted row | tolrow_row | missed, pending |
+| `row_write_time` | at most 2.5 ns | 2.343 ns | 3.002 ns | 2.317 ns | 2.855 ns | 2.221 ns | extracted row | tolrow_row | missed, pending |
 
 The margins are judged at mean minus 4 sigma through the goals below, from the mean and sigma rows of the same run (schematic, extracted bitcell and foot controller).
 
@@ -113,24 +114,24 @@ The margins are judged at mean minus 4 sigma through the goals below, from the m
 | `hold_4sigma_ff_cold_mv` | hold_mean_ff_cold - 4 * hold_sigma_ff_cold | at least 60 mV | 385.8 mV | met |
 | `hold_4sigma_fs_cold_mv` | hold_mean_fs_cold - 4 * hold_sigma_fs_cold | at least 60 mV | 449.1 mV | met |
 | `hold_4sigma_sf_hot_mv` | hold_mean_sf_hot - 4 * hold_sigma_sf_hot | at least 60 mV | 345 mV | met |
-| `wmargin_4sigma_tt_mv` | wmargin_mean_tt - 4 * wmargin_sigma_tt | at least 100 mV | 195.1 mV | met |
-| `wmargin_4sigma_ss_cold_mv` | wmargin_mean_ss_cold - 4 * wmargin_sigma_ss_cold | at least 100 mV | -4.369 mV | missed, pending |
-| `wmargin_4sigma_ff_cold_mv` | wmargin_mean_ff_cold - 4 * wmargin_sigma_ff_cold | at least 100 mV | 146.3 mV | met |
-| `wmargin_4sigma_fs_cold_mv` | wmargin_mean_fs_cold - 4 * wmargin_sigma_fs_cold | at least 100 mV | -14.81 mV | missed, pending |
-| `wmargin_4sigma_sf_hot_mv` | wmargin_mean_sf_hot - 4 * wmargin_sigma_sf_hot | at least 100 mV | 367.9 mV | met |
+| `wmargin_4sigma_tt_mv` | wmargin_mean_tt - 4 * wmargin_sigma_tt | at least 100 mV | 192.4 mV | met |
+| `wmargin_4sigma_ss_cold_mv` | wmargin_mean_ss_cold - 4 * wmargin_sigma_ss_cold | at least 100 mV | -3.426 mV | missed, pending |
+| `wmargin_4sigma_ff_cold_mv` | wmargin_mean_ff_cold - 4 * wmargin_sigma_ff_cold | at least 100 mV | 147.6 mV | met |
+| `wmargin_4sigma_fs_cold_mv` | wmargin_mean_fs_cold - 4 * wmargin_sigma_fs_cold | at least 100 mV | -14.76 mV | missed, pending |
+| `wmargin_4sigma_sf_hot_mv` | wmargin_mean_sf_hot - 4 * wmargin_sigma_sf_hot | at least 100 mV | 364.9 mV | met |
 
-The drawn row passes DRC (no violation) and LVS (129 devices and 39 ports match) in the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow_row).
+The drawn row passes DRC (no violation) and LVS (129 devices and 39 ports match) in the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow_row).
 
 Rows that are not met are listed in signoff/pending with their causes:
 
-- `write_time`: 2.98 ns at ss_cold and 2.81 ns at fs_cold (write bench, extracted bitcell and foot controller, CI run of 30a1fb6), over 2.5 ns; the slowest cell is a 1, whose node A stalls at V(WWL) - Vt(M13) until B falls through M12 and then reaches 90 % through P11, and the drawn cell's wiring on B and A adds about 0.6 ns over the schematic; P11 shortened to 0.3 um was the last attempt (doc/notes/write-time-p11.md, doc/notes/drawn-cell-write-time.md); the VH write assist that would shorten it is not built
-- `wmargin_mean_ss_cold`: measured mean 43.3 mV, sigma 11.9 mV at ss_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller, CI run of 30a1fb6), against 100 mV at mean minus 4 sigma; out of reach by the write inequality, four recorded attempts in doc/attempts/write-margin-1.md to -4.md
-- `wmargin_mean_fs_cold`: measured mean 32.8 mV, sigma 11.9 mV at fs_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller, CI run of 30a1fb6), against 100 mV at mean minus 4 sigma; out of reach by the write inequality, four recorded attempts in doc/attempts/write-margin-1.md to -4.md
-- `wmargin_4sigma_ss_cold_mv`: -4.4 mV from the ss_cold wmargin rows of the CI run of 30a1fb6, against 100 mV; the same bench reached 100.6 mV at 1.7 V before its bitline load was corrected (doc/notes/write-inequality.md)
-- `wmargin_4sigma_fs_cold_mv`: -14.8 mV from the fs_cold wmargin rows of the CI run of 30a1fb6, against 100 mV; the same bench reached 100 mV at 1.8 V before its bitline load was corrected (doc/notes/write-inequality.md)
-- `standby_leakage_ratio`: 0.677 at ff_cold, 85 C, 1.95 V with every cell holding a 1 (leak bench, extracted bitcell and foot controller, CI run of 30a1fb6); all zeros 0.154, checkerboard 0.182; the review of the drawn row puts the floor on node A's junction and on M11, whose gate and source both sit on the joined feet (doc/notes/all-ones-leakage.md), and its levers are not built
-- `supply_current`: 499.0 uA at tt (macro bench, extracted bitcell and foot controller, CI run of 30a1fb6), over 450 uA; write drivers 155.7 uA and write pulse generator 147.9 uA of 499.2 uA in a copy of that run split by block (doc/notes/supply-current.md); the VLW generator without a standing sink, cheaper replicas and one shared AST buffer are not built
-- `row_write_time`: 2.99 ns at ss_cold and 2.85 ns at fs_cold (extracted row under 15 extracted load rows, row_write bench, CI run of 30a1fb6), over 2.5 ns; tt, ff_cold and sf_hot give 2.09 ns to 2.20 ns; the same stall of a written 1 as write_time (doc/notes/drawn-cell-write-time.md)
+- `write_time`: 2.98 ns at ss_cold and 2.80 ns at fs_cold (write bench, extracted bitcell and foot controller, CI run of 7f585cc), over 2.5 ns; the slowest cell is a 1, whose node A stalls at V(WWL) - Vt(M13) until B falls through M12 and then reaches 90 % through P11, and the drawn cell's wiring on B and A adds about 0.6 ns over the schematic; P11 shortened to 0.3 um was the last attempt (doc/notes/write-time-p11.md, doc/notes/drawn-cell-write-time.md); the VH write assist that would shorten it is not built
+- `wmargin_mean_ss_cold`: measured mean 44.5 mV, sigma 12.0 mV at ss_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller, CI run of 7f585cc), against 100 mV at mean minus 4 sigma; out of reach by the write inequality, four recorded attempts in doc/attempts/write-margin-1.md to -4.md
+- `wmargin_mean_fs_cold`: measured mean 32.9 mV, sigma 11.9 mV at fs_cold, 1.6 V (50 samples, every sample with a figure, extracted bitcell and foot controller, CI run of 7f585cc), against 100 mV at mean minus 4 sigma; out of reach by the write inequality, four recorded attempts in doc/attempts/write-margin-1.md to -4.md
+- `wmargin_4sigma_ss_cold_mv`: -3.4 mV from the ss_cold wmargin rows of the CI run of 7f585cc, against 100 mV; the same bench reached 100.6 mV at 1.7 V before its bitline load was corrected (doc/notes/write-inequality.md)
+- `wmargin_4sigma_fs_cold_mv`: -14.8 mV from the fs_cold wmargin rows of the CI run of 7f585cc, against 100 mV; the same bench reached 100 mV at 1.8 V before its bitline load was corrected (doc/notes/write-inequality.md)
+- `standby_leakage_ratio`: 0.676 at ff_cold, 85 C, 1.95 V with every cell holding a 1 (leak bench, extracted bitcell and foot controller, CI run of 7f585cc); all zeros 0.154, checkerboard 0.182; the review of the drawn row puts the floor on node A's junction and on M11, whose gate and source both sit on the joined feet (doc/notes/all-ones-leakage.md), and its levers are not built
+- `supply_current`: 493.4 uA at tt (macro bench, extracted bitcell and foot controller, CI run of 7f585cc), over 450 uA; write drivers 155.7 uA and write pulse generator 147.9 uA of 499.2 uA in a copy of the CI run of 30a1fb6 split by block (doc/notes/supply-current.md); the VLW generator without a standing sink, cheaper replicas and one shared AST buffer are not built
+- `row_write_time`: 3.00 ns at ss_cold and 2.85 ns at fs_cold (extracted row under 15 extracted load rows, row_write bench, CI run of 7f585cc), over 2.5 ns; tt, ff_cold and sf_hot give 2.22 ns to 2.34 ns; the same stall of a written 1 as write_time (doc/notes/drawn-cell-write-time.md)
 
 ## Write margin against supply
 
@@ -138,11 +139,11 @@ The write margin rows miss at ss_cold and fs_cold at 1.6 V, because a 1 reaches 
 
 | Corner | Supply | Mean | Sigma | Mean - 4 sigma | Run |
 |---|---|---|---|---|---|
-| ss_cold | 1.6 V | 43.3 mV | 11.9 mV | -4.4 mV | the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow) |
+| ss_cold | 1.6 V | 44.5 mV | 12.0 mV | -3.4 mV | the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow) |
 | ss_cold | 1.7 V | 147.5 mV | 11.7 mV | 100.6 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | ss_cold | 1.8 V | 235.0 mV | 11.5 mV | 188.9 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | ss_cold | 1.95 V | 360.8 mV | 11.3 mV | 315.6 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
-| fs_cold | 1.6 V | 32.8 mV | 11.9 mV | -14.8 mV | the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow) |
+| fs_cold | 1.6 V | 32.9 mV | 11.9 mV | -14.8 mV | the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow) |
 | fs_cold | 1.7 V | 127.4 mV | 11.8 mV | 80.1 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | fs_cold | 1.8 V | 214.2 mV | 11.7 mV | 167.5 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
 | fs_cold | 1.95 V | 341.5 mV | 11.5 mV | 295.7 mV | `make wmargin-supply`, doc/notes/write-inequality.md |
@@ -157,10 +158,10 @@ The lowest supply of those run at which the write margin reaches 100 mV at mean 
 |---|---|---|---|---|---|---|
 | tt | read | 0.5427 ns | 0.4636 ns | 0.4032 ns | 0.3626 ns | 0.315 ns |
 | ss_cold | read | 0.7671 ns | 0.6249 ns | 0.5274 ns | 0.4598 ns | 0.3838 ns |
-| tt | write | 2.254 ns | 2.076 ns | 1.831 ns | 1.673 ns | 1.467 ns |
-| ss_cold | write | failed | 2.977 ns | 1.879 ns | 1.657 ns | 1.423 ns |
+| tt | write | 2.239 ns | 1.983 ns | 1.711 ns | 1.509 ns | 1.284 ns |
+| ss_cold | write | failed | 2.981 ns | 1.869 ns | 1.613 ns | 1.346 ns |
 
-The write bench failed at ss_cold, 1.5 V. Its log reports 79 errors, the first being "cycle 1 bit 0 holds 0.0708684 V". The specification's supply range starts at 1.6 V.
+The write bench failed at ss_cold, 1.5 V. Its log reports 79 errors, the first being "cycle 1 bit 0 holds 0.0774037 V". The specification's supply range starts at 1.6 V.
 
 The time stays within 2.5 ns for read at tt from 1.5 V, read at ss_cold from 1.5 V, write at tt from 1.5 V, write at ss_cold from 1.7 V.
 
@@ -174,8 +175,8 @@ Each point is one run of the read or write bench at that supply and the corner's
 |---|---|---|---|---|---|
 | hold, tt | 390.9 / 6.4 / 365.4 | 419.7 / 6.3 / 394.5 | 448.3 / 6.3 / 423.2 | 477.0 / 6.3 / 451.9 | 520.0 / 6.4 / 494.5 |
 | hold, ss_cold | 428.5 / 6.3 / 403.1 | 456.9 / 6.4 / 431.5 | 485.0 / 6.4 / 459.3 | 512.9 / 6.4 / 487.5 | 554.6 / 6.5 / 528.7 |
-| wmargin, tt | 144.3 / 12.8 / 93.2 | 241.5 / 12.3 / 192.3 | 327.2 / 11.8 / 279.9 | 408.8 / 11.8 / 361.4 | 532.9 / 11.8 / 485.9 |
-| wmargin, ss_cold | -65.1 / 12.8 / -116.3 | 43.3 / 12.8 / -8.0 | 144.7 / 12.3 / 95.4 | 233.7 / 12.5 / 183.7 | 361.4 / 11.8 / 314.2 |
+| wmargin, tt | 144.2 / 12.8 / 93.1 | 239.0 / 12.4 / 189.6 | 320.9 / 12.0 / 273.1 | 401.8 / 12.0 / 353.9 | 523.4 / 11.5 / 477.5 |
+| wmargin, ss_cold | -62.3 / 12.8 / -113.5 | 44.4 / 12.9 / -7.3 | 144.0 / 12.3 / 94.7 | 231.2 / 12.4 / 181.5 | 355.4 / 12.0 / 307.3 |
 
 Each cell gives the mean, the sigma and the mean minus 4 sigma in mV, from 20 mismatch samples with fixed seeds (schematic, extracted bitcell and foot controller), fewer than the 50 of the sign-off rows.
 
@@ -184,26 +185,26 @@ Each cell gives the mean, the sigma and the mean minus 4 sigma in mV, from 20 mi
 | Figure | Value | Limit | Condition |
 |---|---|---|---|
 | Array in standby (`standby_leakage_30na`, stretch) | 13.05 nA | at most 30 nA | ff_cold, 85 C, 1.8 V |
-| Whole macro in standby (`standby_macro`) | 41.24 nA | at most 200 nA | ff_cold, 85 C, 1.95 V |
-| Array standby over grounded feet (`standby_leakage_ratio`) | 0.6771 | at most 0.5 | ff_cold, 85 C, 1.95 V, worst pattern |
+| Whole macro in standby (`standby_macro`) | 41.26 nA | at most 200 nA | ff_cold, 85 C, 1.95 V |
+| Array standby over grounded feet (`standby_leakage_ratio`) | 0.6764 | at most 0.5 | ff_cold, 85 C, 1.95 V, worst pattern |
 
-These come from the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow) with the extracted bitcell and foot controller. The whole macro counts the array, the foot controllers, the column periphery, the pulse generator, the row decoders and the input buffers.
+These come from the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow) with the extracted bitcell and foot controller. The whole macro counts the array, the foot controllers, the column periphery, the pulse generator, the row decoders and the input buffers.
 
 | Pattern | Array, standby | Array, grounded feet | Ratio | Feet | Whole macro |
 |---|---|---|---|---|---|
-| all ones | 2.144 nA | 3.167 nA | 0.6771 | 60.51 mV | 28.8 nA |
-| all zeros | 14.59 nA | 94.95 nA | 0.1536 | 274.9 mV | 41.24 nA |
-| checkerboard | 8.939 nA | 49.06 nA | 0.1822 | 245.1 mV | 35.59 nA |
+| all ones | 2.144 nA | 3.17 nA | 0.6764 | 60.51 mV | 28.82 nA |
+| all zeros | 14.59 nA | 94.95 nA | 0.1536 | 274.9 mV | 41.26 nA |
+| checkerboard | 8.939 nA | 49.06 nA | 0.1822 | 245.1 mV | 35.61 nA |
 
-The patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every cell holding a 1 the feet rise only to 60.51 mV and the ratio is 0.6771. doc/notes/all-ones-leakage.md gives what is known of the cause.
+The patterns are those of the leak bench at ff_cold, 85 C and 1.95 V in the same run. With every cell holding a 1 the feet rise only to 60.51 mV and the ratio is 0.6764. doc/notes/all-ones-leakage.md gives what is known of the cause.
 
 ![Standby current against temperature](plots/leak_temperature.png)
 
 | Temperature | Array, standby | Array, grounded feet | Ratio | Whole macro | Run |
 |---|---|---|---|---|---|
-| -40 C | 0.1599 nA | 1.064 nA | 0.2019 | 0.5755 nA | `make sweep-leak`, build/sweep/leak-ff_cold--40, 2026-12-25 |
-| 27 C | 0.7737 nA | 5.35 nA | 0.3543 | 1.879 nA | `make sweep-leak`, build/sweep/leak-ff_cold-27, 2026-12-25 |
-| 85 C | 14.59 nA | 94.95 nA | 0.6771 | 41.24 nA | `make sweep-leak`, build/sweep/leak-ff_cold-85, 2026-12-25 |
+| -40 C | 0.1599 nA | 1.062 nA | 0.2008 | 0.5757 nA | `make sweep-leak`, build/sweep/leak-ff_cold--40, 2026-12-26 |
+| 27 C | 0.7737 nA | 5.35 nA | 0.3555 | 1.881 nA | `make sweep-leak`, build/sweep/leak-ff_cold-27, 2026-12-26 |
+| 85 C | 14.59 nA | 94.95 nA | 0.6764 | 41.26 nA | `make sweep-leak`, build/sweep/leak-ff_cold-85, 2026-12-26 |
 
 At each temperature the array currents are those of the pattern with the highest standby current, and the ratio and the whole macro are the highest of the three patterns (ff, 1.95 V, schematic, extracted bitcell and foot controller).
 
@@ -215,14 +216,14 @@ M12 stays on the row's VL2. A first form of the deck put M12 on the boosted foot
 
 | Corner | Without boost | With boost | Cost | Cost, share | Read-1 bitline, lowest with boost | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.3488 ns | 0.2105 ns | 0.1382 ns | 40 % | 36 % | `make read-boost`, build/sweep/boost-tt, 2026-12-25 |
-| ss_cold | 0.6023 ns | 0.2877 ns | 0.3145 ns | 52 % | 85 % | `make read-boost`, build/sweep/boost-ss_cold, 2026-12-25 |
+| tt | 0.3488 ns | 0.2105 ns | 0.1382 ns | 40 % | 36 % | `make read-boost`, build/sweep/boost-tt, 2026-12-26 |
+| ss_cold | 0.6023 ns | 0.2877 ns | 0.3145 ns | 52 % | 85 % | `make read-boost`, build/sweep/boost-ss_cold, 2026-12-26 |
 
 ## Bit failures against supply
 
 ![Bit-failure estimate against supply, from the model](plots/failure_supply.png)
 
-These figures come from the model (build/model/model.json, run of 2026-12-25), not from a simulation. They are the model's estimates of the probability that one cell fails and that the macro of 256 cells holds a failing cell.
+These figures come from the model (build/model/model.json, run of 2026-12-26), not from a simulation. They are the model's estimates of the probability that one cell fails and that the macro of 256 cells holds a failing cell.
 
 | Corner | Condition | Read access, model | Read access, read bench | Error | Hold margin at 1.6 V, mean (sigma) | Write margin at 1.6 V, mean (sigma) | Array standby, checkerboard |
 |---|---|---|---|---|---|---|---|
@@ -242,18 +243,18 @@ The drawn row is sixteen bitcells and their foot controller, 78.2 um by 5.5 um, 
 
 ## Runs
 
-- Sign-off figures: the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow), report of 2026-12-25, verdict OPEN.
-- Drawn row: the clean-clone CI run of commit 30a1fb6 (2026-12-25) (build/signoff/tolrow_row), report of 2026-12-25, verdict OPEN.
-- read-tt: `make sweep-access`, build/sweep/read-tt, run of 2026-12-25
-- read-ss_cold: `make sweep-access`, build/sweep/read-ss_cold, run of 2026-12-25
-- write-tt: `make sweep-access`, build/sweep/write-tt, run of 2026-12-25
-- write-ss_cold: `make sweep-access`, build/sweep/write-ss_cold, run of 2026-12-25
-- hold-tt: `make sweep-margins`, build/sweep/hold-tt, run of 2026-12-25
-- hold-ss_cold: `make sweep-margins`, build/sweep/hold-ss_cold, run of 2026-12-25
-- wmargin-tt: `make sweep-margins`, build/sweep/wmargin-tt, run of 2026-12-25
-- wmargin-ss_cold: `make sweep-margins`, build/sweep/wmargin-ss_cold, run of 2026-12-25
-- leak at -40 C: `make sweep-leak`, build/sweep/leak-ff_cold--40, run of 2026-12-25
-- leak at 27 C: `make sweep-leak`, build/sweep/leak-ff_cold-27, run of 2026-12-25
-- leak at 85 C: `make sweep-leak`, build/sweep/leak-ff_cold-85, run of 2026-12-25
-- boost-tt: `make read-boost`, build/sweep/boost-tt, run of 2026-12-25
-- boost-ss_cold: `make read-boost`, build/sweep/boost-ss_cold, run of 2026-12-25
+- Sign-off figures: the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow), report of 2026-12-26, verdict OPEN.
+- Drawn row: the clean-clone CI run of commit 7f585cc (2026-12-26) (build/signoff/tolrow_row), report of 2026-12-26, verdict OPEN.
+- read-tt: `make sweep-access`, build/sweep/read-tt, run of 2026-12-26
+- read-ss_cold: `make sweep-access`, build/sweep/read-ss_cold, run of 2026-12-26
+- write-tt: `make sweep-access`, build/sweep/write-tt, run of 2026-12-26
+- write-ss_cold: `make sweep-access`, build/sweep/write-ss_cold, run of 2026-12-26
+- hold-tt: `make sweep-margins`, build/sweep/hold-tt, run of 2026-12-26
+- hold-ss_cold: `make sweep-margins`, build/sweep/hold-ss_cold, run of 2026-12-26
+- wmargin-tt: `make sweep-margins`, build/sweep/wmargin-tt, run of 2026-12-26
+- wmargin-ss_cold: `make sweep-margins`, build/sweep/wmargin-ss_cold, run of 2026-12-26
+- leak at -40 C: `make sweep-leak`, build/sweep/leak-ff_cold--40, run of 2026-12-26
+- leak at 27 C: `make sweep-leak`, build/sweep/leak-ff_cold-27, run of 2026-12-26
+- leak at 85 C: `make sweep-leak`, build/sweep/leak-ff_cold-85, run of 2026-12-26
+- boost-tt: `make read-boost`, build/sweep/boost-tt, run of 2026-12-26
+- boost-ss_cold: `make read-boost`, build/sweep/boost-ss_cold, run of 2026-12-26

@@ -41,14 +41,14 @@ Leakage. The array is 16 rows, each with its foot controller, standing by or wit
 
 ## Agreement
 
-The model bench's figures at each corner (`make model` on the sources of commit 30a1fb6, 2026-12-25, extracted bitcell and foot controller, every other block from its schematic) follow, beside the wmargin bench of the clean-clone CI run of the same commit.
+The model bench's figures at each corner (`make model` on the sources of commit 7f585cc, 2026-12-26, extracted bitcell and foot controller, every other block from its schematic) follow, beside the wmargin bench of the clean-clone CI run of the same commit.
 
 | Corner | Read, model (ns) | Read, read deck (ns) | Error (%) | Write margin at 1.6 V, model (mV) | Write margin, wmargin bench in CI (mV) |
 |---|---|---|---|---|---|
-| tt | 0.337 | 0.363 | 7.1 | 238.6, sigma 13.7 | 241.3, sigma 11.5 |
-| ss_cold | 0.585 | 0.625 | 6.4 | 43.5, sigma 12.6 | 43.3, sigma 11.9 |
-| ff_cold | 0.222 | 0.238 | 6.6 | 202.2, sigma 13.3 | 192.6, sigma 11.6 |
-| fs_cold | 0.506 | 0.536 | 5.5 | 28.2, sigma 13.2 | 32.8, sigma 11.9 |
-| sf_hot | 0.376 | 0.401 | 6.2 | 455.7, sigma 15.2 | 412.3, sigma 11.1 |
+| tt | 0.337 | 0.363 | 7.1 | 238.6, sigma 13.7 | 238.8, sigma 11.6 |
+| ss_cold | 0.585 | 0.625 | 6.4 | 43.5, sigma 12.6 | 44.5, sigma 12.0 |
+| ff_cold | 0.222 | 0.238 | 6.6 | 202.2, sigma 13.3 | 194.0, sigma 11.6 |
+| fs_cold | 0.506 | 0.536 | 5.5 | 28.2, sigma 13.2 | 32.9, sigma 11.9 |
+| sf_hot | 0.376 | 0.401 | 6.2 | 455.7, sigma 15.2 | 408.8, sigma 11.0 |
 
 The model reads 5 % to 7 % fast at every corner. Its hold margin at 1.6 V (439 mV to 521 mV) is 30 mV to 70 mV above the hold bench's (372 mV to 477 mV in CI). The model stops at node B's halfway point with the feet at their operating point, where the bench pushes node A through a source until the cell flips; the difference has not been analysed further.
