@@ -67,6 +67,9 @@ Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.tom
 
 | Row | Limit | tt | ss_cold | ff_cold | fs_cold | sf_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
+| `function_typ` | at most 0 | 0 | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
+| `function` | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic, extracted bitcell and foot controller | tolrow | met |
+| `supply_current` | at most 450 uA | 493.4 uA | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `write_time` | at most 2.5 ns | 1.509 ns | 2.981 ns | 1.04 ns | 2.805 ns | 2.033 ns | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `write_time_ss_hot` (85 C) | at most 2.5 ns | n/a | 2.293 ns | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
 | `read_access` | at most 2.5 ns | 0.3626 ns | 0.6249 ns | 0.2378 ns | 0.5355 ns | 0.4005 ns | schematic, extracted bitcell and foot controller | tolrow | met |
@@ -93,9 +96,6 @@ Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.tom
 | `standby_leakage_ratio` (85 C) | at most 0.5 | n/a | n/a | 0.6764 | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `standby_leakage_30na` (1.8 V, 85 C), stretch | at most 30 nA | n/a | n/a | 13.05 nA | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
 | `hold_1v5` (1.5 V, lowest of 50 samples), stretch | at least 0 mV | 379.6 mV | 417.6 mV | 370.5 mV | 434.3 mV | 328.6 mV | schematic, extracted bitcell and foot controller | tolrow | stretch, recorded |
-| `function_typ` | at most 0 | 0 | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | met |
-| `function` | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic, extracted bitcell and foot controller | tolrow | met |
-| `supply_current` | at most 450 uA | 493.4 uA | n/a | n/a | n/a | n/a | schematic, extracted bitcell and foot controller | tolrow | missed, pending |
 | `model_read_agreement` | at most 15 % | 7.146 % | 6.394 % | 6.554 % | 5.461 % | 6.178 % | model | tolrow | met |
 | `sequencer_bench` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
 | `sequencer_reset` | at most 0 | 0 | n/a | n/a | n/a | n/a | logic | tolrow | met |
