@@ -328,7 +328,7 @@ def with_own_rows(configuration):
     specs = []
     for spec in configuration["specs"]:
         specs.append(spec)
-        specs += [own for own in configuration.get("own", []) if own.get("figure") == spec["figure"]]
+        specs += [own for own in configuration["own"] if own["figure"] == spec["figure"]]
     return specs
 
 
@@ -654,8 +654,8 @@ def write_datasheet(args):
     add("## Specification\n")
     add(f"Every row of the locked limits of signoff/tolrow.toml and signoff/tolrow_row.toml is given with its "
         f"figure at each corner, and below it each row of the project's own that holds the same figure at a "
-        f"further point of the specification's ranges. The figures of the rows marked tolrow come from {run}, and those marked "
-        f"tolrow_row from {row_run}. "
+        f"further point of the specification's ranges. The figures of the rows marked tolrow come from {run}, "
+        f"and those marked tolrow_row from {row_run}. "
         f"The benches of signoff/tolrow.toml simulate the bitcell and the foot controller from their "
         f"extracted layout and every other block from its schematic (\"{extracted}\"). "
         f"A row is taken at the supply and temperature of each corner unless its name gives others. "
