@@ -102,6 +102,8 @@ The clean-clone run of .ci/run on commit 7f585cc with an empty HOME took 2,425 s
 | faults of signoff/tolrow.toml | 3 | 15.1 |
 | signoff/tolrow_row.toml, row_write at five corners, DRC, LVS and its fault | | 7.6 |
 
+The row `write_time_ss_hot` added no run to CI, because it reads the write bench's run at ss, 1.6 V, 85 C that `write_pulse_gap_ss_hot` already made. The locked limits were copied again after this run, with the macro bench's rows first; the run itself had them later in the list.
+
 On a machine with two cores .ci/run starts two jobs, and the same work needs at least 108 minutes (the CPU-minutes over two cores), close to CI's limit of 120. A run on two cores was not made.
 
 ## Layout
